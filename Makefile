@@ -8,7 +8,6 @@ LOGIC    := inv_1
 CORNERS  := tt_025C_1v80 ss_n40C_1v60
 B        := build
 KIT      := $(PDK_ROOT)/$(PDK)
-MAGIC    := magic -dnull -noconsole -rcfile $(KIT)/libs.tech/magic/sky130A.magicrc
 PY       ?= $(or $(PYTHON_EXE),python3)
 NPROC    := $(shell nproc)
 MAKEFLAGS += -j$(NPROC)
@@ -19,17 +18,19 @@ all: install
 kit:
 	@test "$(PDK)" = sky130A -a -f $(KIT)/libs.tech/magic/sky130A.magicrc || { echo "nokit: $(KIT)"; exit 1; }
 
-# ---- per cell: layout (Magic Tcl) -> .mag .gds, extraction (C for LVS, R+C for sim), LEF
-$(B)/%/layout.done: cells/%/%.tcl $(wildcard pcells/*.tcl) tech/template.tcl scripts/build_cell.tcl | kit
-	@mkdir -p $(B)/$*
-	cd $(B)/$* && CELL=$* SRC=$(CURDIR)/cells/$*/$*.tcl REPO=$(CURDIR) $(MAGIC) $(CURDIR)/scripts/build_cell.tcl > build_cell.log 2>&1 \
-	  || { tail -20 build_cell.log; exit 1; }
-	@touch $@
-
-# ---- per cell: schematic netlist from xschem (source of truth for LVS)
-$(B)/%/schematic.spice: cells/%/%.sch scripts/xschem_netlist.sh | kit
-	@mkdir -p $(B)/$*
-	bash scripts/xschem_netlist.sh cells/$*/$*.sch $@
+# ---- per cell: layout (Magic Tcl) -> .mag .gds, extraction (C for LVS, R+C for sim), LEF;
+#      schematic netlist from xschem (the source of truth for LVS)
+define CELL_RULES
+$(B)/$(1)/layout.done: cells/$(1)/$(1).tcl $(wildcard pcells/*.tcl) tech/template.tcl scripts/build_cell.tcl scripts/run_magic.sh | kit
+	@mkdir -p $(B)/$(1)
+	cd $(B)/$(1) && CELL=$(1) SRC=$(CURDIR)/cells/$(1)/$(1).tcl REPO=$(CURDIR) \
+	  bash $(CURDIR)/scripts/run_magic.sh $(CURDIR)/scripts/build_cell.tcl build_cell.log
+	@touch $$@
+$(B)/$(1)/schematic.spice: cells/$(1)/$(1).sch scripts/xschem_netlist.sh | kit
+	@mkdir -p $(B)/$(1)
+	bash scripts/xschem_netlist.sh cells/$(1)/$(1).sch $$@
+endef
+$(foreach c,$(CELLS),$(eval $(call CELL_RULES,$(c))))
 
 $(B)/views/$(LIB).lef: $(foreach c,$(CELLS),$(B)/$(c)/layout.done)
 	@mkdir -p $(B)/views
@@ -38,11 +39,18 @@ $(B)/views/$(LIB).lef: $(foreach c,$(CELLS),$(B)/$(c)/layout.done)
 $(B)/views/$(LIB).tlef: tech/site.tlef
 	@mkdir -p $(B)/views; cp $< $@
 
+# ---- abutment arrays (tests/cases/arrays/*.txt), flattened for sign-off DRC
+ARRAYS := $(basename $(notdir $(wildcard tests/cases/arrays/*.txt)))
+$(B)/arrays/%.gds: tests/cases/arrays/%.txt scripts/build_array.tcl $(foreach c,$(CELLS),$(B)/$(c)/layout.done)
+	@mkdir -p $(B)/arrays
+	cd $(B)/arrays && REPO=$(CURDIR) B=$(CURDIR)/$(B) CASE=$(CURDIR)/$< \
+	  bash $(CURDIR)/scripts/run_magic.sh $(CURDIR)/scripts/build_array.tcl $*.log
+
 -include char/char.mk
 
 VIEWS := $(B)/views/$(LIB).lef $(B)/views/$(LIB).tlef \
          $(foreach k,$(CORNERS),$(B)/views/$(LIB)__$(k).lib) $(B)/views/$(LIB).v
-views: $(VIEWS) $(foreach c,$(CELLS),$(B)/$(c)/schematic.spice)
+views: $(VIEWS) $(foreach c,$(CELLS),$(B)/$(c)/schematic.spice) $(foreach a,$(ARRAYS),$(B)/arrays/$(a).gds)
 
 install: views
 	cp $(B)/views/$(LIB).lef $(B)/views/$(LIB).tlef lef/

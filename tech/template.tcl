@@ -66,3 +66,7 @@ proc ::ufsar::t {key} { dict get $::ufsar::tech $key }
 ::ufsar::rule nwell_w        0.84   ;# nwell.1
 ::ufsar::rule nwell_pdiff_enc 0.18  ;# diff/tap.8
 ::ufsar::rule nwell_ndiff_s  0.34   ;# diff/tap.9
+
+# --- taps ---
+::ufsar::rule tap_licon_enc   0.04  ;# licon.5a tap encloses licon
+::ufsar::rule tap_licon_enc2  0.12  ;# licon.7 (one direction, drawn in y)

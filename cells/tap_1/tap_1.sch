@@ -1,0 +1,9 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {sky130_ufsar_rh__tap_1: N-well tied to VPWR, P-well to VGND (no devices)} 0 -260 0 0 0.4 0.4 {}
+C {iopin.sym} 0 -200 0 0 {name=p1 lab=VGND}
+C {iopin.sym} 0 -170 0 0 {name=p2 lab=VPWR}
