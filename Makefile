@@ -46,11 +46,18 @@ $(B)/arrays/%.gds: tests/cases/arrays/%.txt scripts/build_array.tcl $(foreach c,
 	cd $(B)/arrays && REPO=$(CURDIR) B=$(CURDIR)/$(B) CASE=$(CURDIR)/$< \
 	  bash $(CURDIR)/scripts/run_magic.sh $(CURDIR)/scripts/build_array.tcl $*.log
 
+# ---- damaged copies that the sign-off steps must catch (tests/cases/damage/*.sed)
+DAMAGE := $(basename $(notdir $(wildcard tests/cases/damage/*.sed)))
+$(B)/damage/%/done: tests/cases/damage/%.sed scripts/make_damage.sh $(foreach c,$(CELLS),$(B)/$(c)/layout.done)
+	bash scripts/make_damage.sh $< $(B)/damage/$*
+	@touch $@
+
 -include char/char.mk
 
 VIEWS := $(B)/views/$(LIB).lef $(B)/views/$(LIB).tlef \
          $(foreach k,$(CORNERS),$(B)/views/$(LIB)__$(k).lib) $(B)/views/$(LIB).v
-views: $(VIEWS) $(foreach c,$(CELLS),$(B)/$(c)/schematic.spice) $(foreach a,$(ARRAYS),$(B)/arrays/$(a).gds)
+views: $(VIEWS) $(foreach c,$(CELLS),$(B)/$(c)/schematic.spice) $(foreach a,$(ARRAYS),$(B)/arrays/$(a).gds) \
+       $(foreach d,$(DAMAGE),$(B)/damage/$(d)/done)
 
 install: views
 	cp $(B)/views/$(LIB).lef $(B)/views/$(LIB).tlef lef/
@@ -62,3 +69,6 @@ check: views
 
 clean:
 	rm -rf $(B)
+
+print-%:
+	@echo $($*)

@@ -23,7 +23,7 @@ proc ::ufsar::params {defaults given} {
 proc ::ufsar::check_range {what v lo hi} {
     if {![string is double -strict $v]} { error "ufsar: $what = '$v' is not a number" }
     if {$v < $lo - 1e-9 || $v > $hi + 1e-9} {
-        error "ufsar: $what = $v is outside \[$lo, $hi\]"
+        error "ufsar: $what = $v is outside \[[format %g $lo], [format %g $hi]\]"
     }
     set s [::ufsar::snap $v]
     if {abs($s - $v) > 1e-9} {
@@ -34,7 +34,7 @@ proc ::ufsar::check_range {what v lo hi} {
 
 proc ::ufsar::check_int {what v lo hi} {
     if {![string is integer -strict $v]} { error "ufsar: $what = '$v' is not an integer" }
-    if {$v < $lo || $v > $hi} { error "ufsar: $what = $v is outside \[$lo, $hi\]" }
+    if {$v < $lo || $v > $hi} { error "ufsar: $what = $v is outside \[[format %g $lo], [format %g $hi]\]" }
     return $v
 }
 
