@@ -23,6 +23,16 @@ proc ::ufsar::frame_draw {w {wellpins 1}} {
     # the rails reach half a rail beyond the outline, shared with the next row
     ::ufsar::pin VGND metal1 0 [expr {-$r}] $w $r inout ground
     ::ufsar::pin VGND metal1 0 [expr {$h - $r}] $w [expr {$h + $r}] inout ground
+    # li1 rails on both VGND edges with an mcon under every site centre: a flipped
+    # row abuts with its mcons on the same spots, and cells reach VGND on li1
+    set lr [expr {[::ufsar::t li_w] / 2.0}]
+    set m [expr {[::ufsar::t mcon] / 2.0}]
+    foreach y [list 0 $h] {
+        ::ufsar::rect locali 0 [expr {$y - $lr}] $w [expr {$y + $lr}]
+        for {set x [::ufsar::t xtrack_off]} {$x < $w} {set x [expr {$x + [::ufsar::t site_w]}]} {
+            ::ufsar::rect viali [expr {$x - $m}] [expr {$y - $m}] [expr {$x + $m}] [expr {$y + $m}]
+        }
+    }
     ::ufsar::pin VPWR metal1 0 [expr {$vy - $r}] $w [expr {$vy + $r}] inout power
     # well pins: labels clear of the rail labels so each port is made alone
     set gap [expr {$r + 0.01}]

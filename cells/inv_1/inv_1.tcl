@@ -14,9 +14,8 @@ lassign [lindex [dict get $n gates] 0] g0 g1
 # one gate poly from the NMOS end cap to the PMOS end cap
 ::ufsar::rect poly $g0 [dict get $n py1] $g1 [dict get $p py0]
 
-# sources to the rails: li1 strip and an mcon inside each rail
+# sources to the rails: NMOS on li1 to the VGND li1 rail, PMOS through an mcon in VPWR
 ::ufsar::rect locali $ns0 0.0 $ns1 [dict get $n lcy1]
-::ufsar::mcon_draw {dir v} [expr {($ns0 + $ns1) / 2.0}] 0.085
 ::ufsar::rect locali $ps0 [dict get $p lcy0] $ps1 2.805
 ::ufsar::mcon_draw {dir v} [expr {($ps0 + $ps1) / 2.0}] 2.72
 
