@@ -5,7 +5,7 @@
 set -u
 cd "$(dirname "$0")/.."
 J=${J:-$(nproc)}
-out=build/tests; mkdir -p "$out"
+out=build/tests; mkdir -p "$out"; rm -f "$out/summary.txt"
 if [ $# -gt 0 ]; then list="$*"; else list=$(ls tests/[0-9][0-9]_* | sort); fi
 # long tests (block flow, characterisation) go first
 order=$( (for t in $list; do case $t in *_block*|*_sim*) echo "0 $t";; *) echo "1 $t";; esac; done) | sort -k1,1n -k2 | cut -d' ' -f2)
@@ -29,5 +29,5 @@ for t in $list; do n=$(basename "${t%.*}")
   if grep -q '^PASS' "build/tests/$n/result" 2>/dev/null; then p=$((p+1)); else f=$((f+1))
     echo "--- $n:"; tail -n 30 "build/tests/$n/out.txt" 2>/dev/null; fi
 done
-echo "$p passed, $f failed"
+echo "$p passed, $f failed" | tee build/tests/summary.txt
 [ $f -eq 0 ]
