@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {sky130_ufsar_rh__inv_1: Y = !A} 0 -260 0 0 0.4 0.4 {}
-C {sky130_fd_pr/pfet_01v8.sym} 200 -100 0 0 {name=M1
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 200 -100 0 0 {name=M1
 L=0.15
 W=1
 nf=1
@@ -16,7 +16,7 @@ as="'int((nf+2)/2) * W/nf * 0.29'"
 ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
 nrd="'0.29 / W'" nrs="'0.29 / W'"
 sa=0 sb=0 sd=0
-model=pfet_01v8
+model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {sky130_fd_pr/nfet_01v8.sym} 200 100 0 0 {name=M2

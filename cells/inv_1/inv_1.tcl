@@ -4,7 +4,7 @@ set ::ufsar::lefclass CORE
 set w [::ufsar::frame_draw 1.38]
 
 set n [::ufsar::nfet_01v8_draw {w 0.65 l 0.15 nf 1} 0.33 0.45]
-set p [::ufsar::pfet_01v8_draw {w 1.00 l 0.15 nf 1} 0.33 1.80]
+set p [::ufsar::pfet_01v8_hvt_draw {w 1.00 l 0.15 nf 1} 0.33 1.80]
 lassign [lindex [dict get $n cols] 0] ns0 ns1
 lassign [lindex [dict get $n cols] 1] nd0 nd1
 lassign [lindex [dict get $p cols] 0] ps0 ps1
