@@ -58,7 +58,8 @@ global env
         file copy -force $cellname.spice $cellname\_rc.spice
     }
 
-    lef write $cellname.lef
+    # pins on their top layer (met1) only; lower layers of pin nets become obstructions
+    lef write $cellname.lef -toplayer
 }
 if {[catch {::ufsar_main} e]} {
     puts stderr "ERROR: $::errorInfo"

@@ -1,0 +1,47 @@
+# Magic on a routed block's GDS: full DRC and LVS extraction.
+# env: GDS (input), TOP (top cell), OUT (output folder), STEPS ("drc ext" or one of them)
+# Writes OUT/drc.txt (one line per rule: count + why, then "total N")
+# and OUT/TOP.spice (hierarchical extraction, no parasitics, for netgen).
+set gds $::env(GDS); set top $::env(TOP); set out $::env(OUT)
+set steps [expr {[info exists ::env(STEPS)] ? $::env(STEPS) : "drc ext"}]
+file mkdir $out
+cd $out
+gds readonly true
+gds read $gds
+load $top
+select top cell
+if {"drc" in $steps} {
+  drc style drc(full)
+  drc euclidean on
+  drc check
+  drc catchup
+  set fh [open drc.txt w]
+  set total 0
+  set sc [cif scale out]
+  # listall: every error in the hierarchy, as {why {boxes...} why {boxes} ...} per cell
+  foreach {why boxes} [drc listall why] {
+    set n [llength $boxes]
+    incr total $n
+    puts $fh "$n\t$why"
+    foreach b [lrange $boxes 0 4] {
+      set um {}
+      foreach v $b { lappend um [format %.3f [expr {$v * $sc}]] }
+      puts $fh "\t$um"
+    }
+  }
+  set bb {}
+  foreach v [box values] { lappend bb [format %.3f [expr {$v * $sc}]] }
+  puts $fh "bbox $bb"
+  puts $fh "total $total"
+  close $fh
+  puts "DRC total $total"
+}
+if {"ext" in $steps} {
+  extract path $out
+  extract no all
+  extract all
+  ext2spice lvs
+  ext2spice -o $out/$top.spice
+  puts "EXTRACTED $out/$top.spice"
+}
+quit -noprompt
