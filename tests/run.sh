@@ -5,6 +5,8 @@
 set -u
 cd "$(dirname "$0")/.."
 J=${J:-$(nproc)}
+# tests start their own makes (the block flow): none of the calling make's flags
+unset MAKEFLAGS MAKELEVEL MFLAGS MAKEOVERRIDES
 out=build/tests; mkdir -p "$out"; rm -f "$out/summary.txt"
 if [ $# -gt 0 ]; then list="$*"; else list=$(ls tests/[0-9][0-9]_* | sort); fi
 # long tests (block flow, characterisation) go first
