@@ -1,6 +1,6 @@
 # PCell check procs: defaults pass, off-grid values are corrected, bad values refused
 # with a clear message. Pure Tcl (no Magic needed).
-if {![info exists ::env(PDK_ROOT)] || ![file exists $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech]} {
+if {![info exists ::env(PDK_ROOT)] || ([info exists ::env(PDK)] && $::env(PDK) ne "sky130A") || ![file exists $::env(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.tech]} {
     puts "nokit"; exit 1
 }
 source tech/template.tcl

@@ -9,6 +9,8 @@ import os
 import re
 import sys
 
+sys.path.insert(0, "tests/lib")
+import kit  # noqa: E402,F401  (nokit check)
 sys.path.insert(0, "char")
 import libparse as lp  # noqa: E402
 

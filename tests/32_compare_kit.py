@@ -10,6 +10,8 @@ import re
 import sys
 import time
 
+sys.path.insert(0, "tests/lib")
+import kit  # noqa: E402,F401  (nokit check)
 sys.path.insert(0, "char")
 import celldesc as cd  # noqa: E402
 import simbench as sb  # noqa: E402

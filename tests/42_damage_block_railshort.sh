@@ -7,12 +7,6 @@
 source tests/lib/common.sh
 RUN=$(mkdir -p "$1" && cd "$1" && pwd)
 MAGICRC=$KIT/libs.tech/magic/sky130A.magicrc
-step() { # NAME LOG CMD...: run CMD (output to LOG, or here if LOG is -), print wall time
-  local n=$1 log=$2; shift 2; local t0 rc; t0=$(date +%s.%N)
-  if [ "$log" = - ]; then "$@"; else "$@" > "$log" 2>&1; fi; rc=$?
-  printf 'step %s: %.1fs\n' "$n" "$(echo "$(date +%s.%N) - $t0" | bc)"
-  return $rc
-}
 R41=$B/tests/41_block_flow/flow
 reuse=0
 if [ -f "$R41/DONE" ]; then

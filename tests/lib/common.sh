@@ -12,4 +12,19 @@ need_kit() {
   fi
 }
 fail() { echo "FAIL: $*"; exit 1; }
+step() { # NAME LOG CMD...: run CMD (output to LOG, or here if LOG is -), print wall time
+  local n=$1 log=$2; shift 2; local t0 rc; t0=$(date +%s.%N)
+  if [ "$log" = - ]; then "$@"; else "$@" > "$log" 2>&1; fi; rc=$?
+  printf 'step %s: %.1fs\n' "$n" "$(echo "$(date +%s.%N) - $t0" | bc)"
+  return $rc
+}
+# damage_lvs KIND RUNDIR: the damaged inverter of tests/cases/damage/KIND.sed must fail LVS
+damage_lvs() {
+  local lay=$B/damage/$1/sky130_ufsar_rh__inv_1.spice
+  [ -f "$lay" ] || fail "no damaged copy $lay (make views builds it)"
+  if bash scripts/lvs.sh "$lay" sky130_ufsar_rh__inv_1 "$B/inv_1/schematic.spice" sky130_ufsar_rh__inv_1 "$2"; then
+    fail "LVS matched a damaged inverter ($1)"
+  fi
+  echo "LVS caught the damage: $(grep 'Final result' "$2/lvs.out" | head -1)"
+}
 need_kit
