@@ -12,7 +12,7 @@ PY       ?= $(or $(PYTHON_EXE),python3)
 NPROC    := $(shell nproc)
 MAKEFLAGS += -j$(NPROC)
 
-.PHONY: all views install check kit clean
+.PHONY: all views install check kit clean block
 all: install
 
 kit:
@@ -64,7 +64,16 @@ install: views
 	cp $(foreach k,$(CORNERS),$(B)/views/$(LIB)__$(k).lib) lib/
 	cp $(B)/views/$(LIB).v verilog/
 
-check: views
+# ---- the routed test block (block/, platform/): one ORFS run, signed off by tests 41 and 42
+BLOCK_DEPS := $(VIEWS) $(foreach c,$(CELLS),$(B)/$(c)/layout.done) $(wildcard block/* platform/*) \
+              scripts/block_flow.sh scripts/block_platform.sh
+$(B)/block/flow/DONE: $(BLOCK_DEPS)
+	rm -f $@
+	env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS bash scripts/block_flow.sh $(B)/block/flow
+	@touch $@
+block: $(B)/block/flow/DONE
+
+check: views block
 	bash tests/run.sh
 
 clean:

@@ -9,7 +9,9 @@ bash "$REPO/scripts/block_platform.sh" "$RUN/platform"
 cd "$RUN"
 : "${FLOW_HOME:=/opt/orfs/flow}"
 # NUM_CORES=1: single-threaded tools, one route result for a given seed.
+t0=$(date +%s)
 make -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$REPO/block/config.mk" \
   PLATFORM_DIR="$RUN/platform" WORK_HOME="$RUN" FLOW_VARIANT=base NUM_CORES=1 \
   finish > "$RUN/flow.log" 2>&1 || { tail -40 "$RUN/flow.log"; echo "block_flow: ORFS failed (see $RUN/flow.log)"; exit 1; }
 test -s "$RUN/results/sky130_ufsar_rh/ufsar_block/base/6_final.gds"
+echo "block_flow: ORFS finish in $(( $(date +%s) - t0 )) s"

@@ -12,17 +12,16 @@ for f in "$VIEWS/sky130_ufsar_rh.lef" "$VIEWS/sky130_ufsar_rh.tlef" "$VIEWS/sky1
   [ -f "$f" ] || fail "missing $f (make views)"
 done
 
-# 1. ORFS flow (single thread, fixed OR_SEED); WORK_HOME = $RUN/flow
-rm -f "$RUN/flow/DONE"
-step flow - bash scripts/block_flow.sh "$RUN/flow" || fail "ORFS flow failed ($RUN/flow/flow.log)"
-RES=$RUN/flow/results/sky130_ufsar_rh/ufsar_block/base
+# 1. the ORFS run made by `make block` (single thread, fixed OR_SEED) in $B/block/flow
+FLOW=$B/block/flow
+[ -f "$FLOW/DONE" ] || fail "no routed block in $FLOW (make block)"
+RES=$FLOW/results/sky130_ufsar_rh/ufsar_block/base
 GDS=$RES/6_final.gds
 [ -s "$GDS" ] && [ -s "$RES/6_final.v" ] || fail "flow wrote no 6_final.gds/.v"
-RPT=$RUN/flow/reports/sky130_ufsar_rh/ufsar_block/base/5_route_drc.rpt
+RPT=$FLOW/reports/sky130_ufsar_rh/ufsar_block/base/5_route_drc.rpt
 drt=0; [ -f "$RPT" ] && drt=$(grep -c "violation type" "$RPT")
 echo "flow: $(grep -c ' sky130_ufsar_rh__inv_1 ' "$RES/6_final.v") inverters in 6_final.v, $(grep -c ' sky130_ufsar_rh__tap_1 ' "$RES/6_final.def") taps, router DRC markers: $drt"
 [ "$drt" = 0 ] || fail "detailed router left $drt DRC violations ($RPT)"
-touch "$RUN/flow/DONE"
 
 # 2. Magic DRC, drc(full), whole hierarchy
 step magic_drc "$RUN/magic_drc.log" env STEPS=drc GDS="$GDS" TOP=ufsar_block OUT="$RUN/magic" \

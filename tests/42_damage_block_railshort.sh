@@ -2,28 +2,13 @@
 # Damage for 41: a copy of the block's final GDS with one met1 strap joining a
 # row-middle VPWR stripe to the row-edge VGND stripe (the short ORFS itself does
 # not report) must fail the block LVS, with VPWR and VGND extracted as one net.
-# Reuses 41's flow outputs when they are complete and newer than every input;
-# otherwise runs the flow in this test's folder.
+# Uses the one routed block that `make block` made (the same that 41 signs off).
 source tests/lib/common.sh
 RUN=$(mkdir -p "$1" && cd "$1" && pwd)
 MAGICRC=$KIT/libs.tech/magic/sky130A.magicrc
-R41=$B/tests/41_block_flow/flow
-reuse=0
-if [ -f "$R41/DONE" ]; then
-  newer=$(find "$B/views" "$B"/*/sky130_ufsar_rh__*.gds "$B"/*/schematic.spice "$REPO/block" "$REPO/platform" \
-               "$REPO/scripts/block_flow.sh" "$REPO/scripts/block_platform.sh" -newer "$R41/DONE" 2>/dev/null | head -1)
-  [ -z "$newer" ] && reuse=1
-fi
-if [ $reuse = 1 ]; then
-  echo "reusing the flow of 41_block_flow"
-  mkdir -p "$RUN/flow"
-  cp "$R41/results/sky130_ufsar_rh/ufsar_block/base/6_final.gds" "$R41/results/sky130_ufsar_rh/ufsar_block/base/6_final.v" "$RUN/flow/" \
-    || fail "could not copy 41's outputs"
-else
-  step flow - bash scripts/block_flow.sh "$RUN/flow/run" || fail "ORFS flow failed ($RUN/flow/run/flow.log)"
-  cp "$RUN/flow/run/results/sky130_ufsar_rh/ufsar_block/base/6_final."{gds,v} "$RUN/flow/"
-fi
-GDS=$RUN/flow/6_final.gds; V=$RUN/flow/6_final.v
+RES=$B/block/flow/results/sky130_ufsar_rh/ufsar_block/base
+[ -f "$B/block/flow/DONE" ] || fail "no routed block in $B/block/flow (make block)"
+GDS=$RES/6_final.gds; V=$RES/6_final.v
 
 # the undamaged copy must pass (otherwise a failure below proves nothing)
 step magic_ext_ok "$RUN/ok.log" env STEPS=ext GDS="$GDS" TOP=ufsar_block OUT="$RUN/ok" \

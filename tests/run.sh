@@ -9,7 +9,7 @@ J=${J:-$(nproc)}
 unset MAKEFLAGS MAKELEVEL MFLAGS MAKEOVERRIDES
 out=build/tests; mkdir -p "$out"; rm -f "$out/summary.txt"
 if [ $# -gt 0 ]; then list="$*"; else list=$(ls tests/[0-9][0-9]_* | sort); fi
-# long tests (block flow, characterisation) go first
+# long tests (block sign-off, simulation) go first
 order=$( (for t in $list; do case $t in *_block*|*_sim*) echo "0 $t";; *) echo "1 $t";; esac; done) | sort -k1,1n -k2 | cut -d' ' -f2)
 run_one() {
   t=$1; n=$(basename "${t%.*}"); d=build/tests/$n; rm -rf "$d"; mkdir -p "$d"

@@ -6,7 +6,8 @@ docs/template.md). This first stage carries the row cells through every sign-off
 
 ```
 make          # builds every view of every cell into build/ and installs lef/ lib/ verilog/
-make check    # builds what the tests need, runs every test; ends with "N passed, N failed"
+make check    # builds the views and the routed test block (make block), runs every test;
+              # ends with "N passed, N failed"
 ```
 
 Needs: magic 8.3, netgen, klayout (+ Python module, `PYTHON_EXE`), xschem 3.4, ngspice,
