@@ -4,7 +4,9 @@ set -eu
 sch=$(realpath "$1"); out=$2
 d=$(dirname "$out"); mkdir -p "$d/xschem"; d=$(realpath "$d/xschem")
 rc=$PDK_ROOT/$PDK/libs.tech/xschem/xschemrc
-xschem -n -s -q -x --rcfile "$rc" -o "$d" \
+# xschem creates ~/.xschem on start: parallel runs race on one HOME, so each run has its own
+mkdir -p "$d/home"
+HOME=$d/home xschem -n -s -q -x --rcfile "$rc" -o "$d" \
   --tcl "set top_is_subckt 1; set lvs_netlist 1; set spiceprefix 1" "$sch" >"$d/xschem.out" 2>&1 \
   || { cat "$d/xschem.out"; exit 1; }
 net=$d/$(basename "${sch%.sch}").spice
