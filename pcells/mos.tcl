@@ -1,5 +1,8 @@
-# Fingered MOSFETs: sky130_fd_pr__nfet_01v8, __pfet_01v8 (and __pfet_01v8_hvt).
+# Fingered MOSFETs: sky130_fd_pr__nfet_01v8, __pfet_01v8, __pfet_01v8_hvt.
 # One family (mos_*), per-device defaults/check/draw. Rules: tech/template.tcl.
+# pfet_01v8_hvt: Magic has no hvtp paint type; its GDS output writes HVTP (78/44)
+# over every pfethvt gate grown by 0.18 (hvtp.3), merged across fingers. The check
+# computes that shape (mos_hvtp) and refuses it if it breaks hvtp.1 / hvtp.5.
 namespace eval ::ufsar {}
 
 # Magic layers of each device: diffusion, diffusion contact, gate.
@@ -9,12 +12,32 @@ set ::ufsar::mos_layers [dict create \
     pfet_01v8_hvt {diff pdiff cont pdc gate pfethvt} ]
 
 proc ::ufsar::mos_defaults {} {
-    # w, l per finger; contacts: one flag per source/drain column (nf+1), or "all"
+    # w, l per finger; contacts: one flag per source/drain column (nf+1), or a
+    # pattern name (mos_contacts)
     return [dict create w 0.42 l 0.15 nf 1 contacts all]
 }
 proc ::ufsar::nfet_01v8_defaults {}     { dict replace [::ufsar::mos_defaults] w 0.65 }
 proc ::ufsar::pfet_01v8_defaults {}     { dict replace [::ufsar::mos_defaults] w 1.00 }
-proc ::ufsar::pfet_01v8_hvt_defaults {} { dict replace [::ufsar::mos_defaults] w 1.00 }
+proc ::ufsar::pfet_01v8_hvt_defaults {} { dict replace [::ufsar::mos_defaults] w 1.00 l 0.15 }
+
+# Contact patterns by name, as nf+1 flags (column 0 is the left source/drain):
+#   all; none; alt (1 0 1 ..); alt1 (0 1 0 ..); edge (1 0 .. 0 1); inner (0 1 .. 1 0)
+set ::ufsar::mos_patterns {all none alt alt1 edge inner}
+proc ::ufsar::mos_contacts {kind nf} {
+    set c {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        set edge [expr {$i == 0 || $i == $nf}]
+        switch -- $kind {
+            all   { lappend c 1 }
+            none  { lappend c 0 }
+            alt   { lappend c [expr {$i % 2 == 0}] }
+            alt1  { lappend c [expr {$i % 2 == 1}] }
+            edge  { lappend c $edge }
+            inner { lappend c [expr {!$edge}] }
+        }
+    }
+    return $c
+}
 
 # Check: corrects off-grid w/l (with a note), refuses what cannot be drawn.
 proc ::ufsar::mos_check {device given} {
@@ -26,7 +49,12 @@ proc ::ufsar::mos_check {device given} {
     dict set p l  [::ufsar::check_range "$device l" [dict get $p l] [::ufsar::t gate_l_min] [::ufsar::t gate_l_max]]
     set nf [::ufsar::check_int "$device nf" [dict get $p nf] 1 [::ufsar::t nf_max]]
     set c [dict get $p contacts]
-    if {$c eq "all"} { set c [lrepeat [expr {$nf + 1}] 1] }
+    if {[llength $c] == 1 && ![string is integer -strict $c]} {
+        if {$c ni $::ufsar::mos_patterns} {
+            error "ufsar: $device contacts pattern '$c' unknown (known: $::ufsar::mos_patterns, or nf+1 flags)"
+        }
+        set c [::ufsar::mos_contacts $c $nf]
+    }
     if {[llength $c] != $nf + 1} {
         error "ufsar: $device contacts needs [expr {$nf + 1}] flags (one per source/drain column), got [llength $c]: $c"
     }
@@ -34,7 +62,34 @@ proc ::ufsar::mos_check {device given} {
         if {$f ni {0 1}} { error "ufsar: $device contacts flags must be 0 or 1, got '$f'" }
     }
     dict set p contacts $c
+    if {$device eq "pfet_01v8_hvt"} {
+        lassign [::ufsar::mos_hvtp [::ufsar::mos_geometry $p 0 0]] hx0 hy0 hx1 hy1
+        set hw [expr {min($hx1 - $hx0, $hy1 - $hy0)}]
+        if {$hw < [::ufsar::t hvtp_w] - 1e-9} {
+            error "ufsar: $device hvtp would be $hw wide, below [::ufsar::t hvtp_w] (hvtp.1)"
+        }
+        set ha [expr {($hx1 - $hx0) * ($hy1 - $hy0)}]
+        if {$ha < [::ufsar::t hvtp_area] - 1e-9} {
+            error "ufsar: $device hvtp area [format %.4f $ha] below [::ufsar::t hvtp_area] (hvtp.5)"
+        }
+    }
     return $p
+}
+
+# The HVTP rectangle Magic writes over the gates of a pfet_01v8_hvt (geometry g):
+# every gate grown by hvtp_gate_enc; the gaps between gates (<= 0.28) close, as
+# they are below 2 * hvtp_gate_enc. Refused if a gap would stay open.
+proc ::ufsar::mos_hvtp {g} {
+    set e [::ufsar::t hvtp_gate_enc]
+    set gates [dict get $g gates]
+    for {set i 1} {$i < [llength $gates]} {incr i} {
+        set gap [expr {[lindex $gates $i 0] - [lindex $gates [expr {$i - 1}] 1]}]
+        if {$gap > 2 * $e + 1e-9} {
+            error "ufsar: hvtp gap of $gap between gates would not close (hvtp.2 needs [::ufsar::t hvtp_s])"
+        }
+    }
+    return [list [::ufsar::snap [expr {[lindex $gates 0 0] - $e}]] [::ufsar::snap [expr {[dict get $g y0] - $e}]] \
+                 [::ufsar::snap [expr {[lindex $gates end 1] + $e}]] [::ufsar::snap [expr {[dict get $g y1] + $e}]]]
 }
 proc ::ufsar::nfet_01v8_check {p}     { ::ufsar::mos_check nfet_01v8 $p }
 proc ::ufsar::pfet_01v8_check {p}     { ::ufsar::mos_check pfet_01v8 $p }
@@ -99,6 +154,8 @@ proc ::ufsar::mos_draw {device given x0 y0} {
     }
     dict set g lcy0 [::ufsar::snap [expr {$cy0 - $e}]]
     dict set g lcy1 [::ufsar::snap [expr {$cy1 + $e}]]
+    # hvtp: written by Magic from pfethvt, reported here for checks
+    if {[dict get $L gate] eq "pfethvt"} { dict set g hvtp [::ufsar::mos_hvtp $g] }
     return $g
 }
 proc ::ufsar::nfet_01v8_draw {p x0 y0}     { ::ufsar::mos_draw nfet_01v8 $p $x0 $y0 }

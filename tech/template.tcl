@@ -70,3 +70,42 @@ proc ::ufsar::t {key} { dict get $::ufsar::tech $key }
 # --- taps ---
 ::ufsar::rule tap_licon_enc   0.04  ;# licon.5a tap encloses licon
 ::ufsar::rule tap_licon_enc2  0.12  ;# licon.7 (one direction, drawn in y)
+
+# --- hvtp (hvtp.*): Magic writes HVTP 78/44 from pfethvt (gate grown 0.18; no paint type) ---
+::ufsar::rule hvtp_w          0.38  ;# hvtp.1
+::ufsar::rule hvtp_s          0.38  ;# hvtp.2
+::ufsar::rule hvtp_gate_enc   0.18  ;# hvtp.3 hvtp encloses the pfet gate
+::ufsar::rule hvtp_gate_s     0.18  ;# hvtp.4 hvtp to another pfet gate
+::ufsar::rule hvtp_area       0.265 ;# hvtp.5
+
+# --- guard rings (pcells/ring.tcl) ---
+::ufsar::rule nwell_ntap_enc  0.18  ;# difftap.10
+::ufsar::rule m1_hole_area    0.14  ;# m1.7
+::ufsar::rule ring_pitch_max  10.0  ;# largest licon/mcon pitch a ring accepts (ours)
+::ufsar::rule ring_size_max   200.0 ;# largest ring inner side (ours)
+
+# --- via, met2, via2, met3 (via.*, m2.*, via2.*, m3.*) ---
+::ufsar::rule via             0.15  ;# via.1a
+::ufsar::rule via_s           0.17  ;# via.2
+::ufsar::rule m1_via_enc      0.055 ;# via.4a
+::ufsar::rule m1_via_enc2     0.085 ;# via.5a (one direction)
+::ufsar::rule m2_w            0.14  ;# m2.1
+::ufsar::rule m2_s            0.14  ;# m2.2
+::ufsar::rule m2_via_enc      0.055 ;# m2.4
+::ufsar::rule m2_via_enc2     0.085 ;# m2.5 (one direction)
+::ufsar::rule m2_area         0.0676 ;# m2.6
+::ufsar::rule via2            0.20  ;# via2.1a
+::ufsar::rule via2_s          0.20  ;# via2.2
+::ufsar::rule m2_via2_enc     0.04  ;# via2.4
+::ufsar::rule m2_via2_enc2    0.085 ;# via2.5 (one direction)
+::ufsar::rule m3_w            0.30  ;# m3.1
+::ufsar::rule m3_s            0.30  ;# m3.2
+::ufsar::rule m3_via2_enc     0.065 ;# m3.4
+::ufsar::rule m3_via2_enc2    0.085 ;# m3.5 (one direction)
+::ufsar::rule m3_area         0.24  ;# m3.6
+::ufsar::rule stack_max       16    ;# largest via array side (ours)
+
+# --- implants (nsd.*, psd.*): drawn by Magic around diffusion; cells extend them to their
+#     edges (mask hints) so that abutting cells' implants merge instead of leaving a gap
+::ufsar::rule implant_enc    0.125  ;# nsd.5a / psd.5a diff enclosure
+::ufsar::rule implant_s      0.38   ;# nsd.1 / psd.1 spacing (and width)

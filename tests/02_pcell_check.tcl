@@ -34,6 +34,48 @@ foreach tap {ptap ntap} {
     expect_err "$tap too short" [list ::ufsar::${tap}_check {h 0.2}] "*h = 0.2 is outside*"
     expect_err "$tap nx zero" [list ::ufsar::${tap}_check {nx 0}] "*nx = 0 is outside*"
 }
+# MOS contact patterns by name; pfet_01v8_hvt has its own defaults and an hvtp shape
+expect_ok  "mos pattern alt nf=3" {::ufsar::nfet_01v8_check {nf 3 contacts alt}} {expr {[dict get $r contacts] eq {1 0 1 0}}}
+expect_ok  "mos pattern inner nf=2" {::ufsar::pfet_01v8_check {nf 2 contacts inner}} {expr {[dict get $r contacts] eq {0 1 0}}}
+expect_err "mos pattern unknown" {::ufsar::nfet_01v8_check {contacts odd}} "*contacts pattern 'odd' unknown*"
+expect_err "mos contacts flag 2" {::ufsar::nfet_01v8_check {contacts {1 2}}} "*flags must be 0 or 1*"
+expect_ok  "pfet_01v8_hvt own defaults" {::ufsar::pfet_01v8_hvt_defaults} {expr {[dict get $r w] == 1.00 && [dict get $r l] == 0.15}}
+expect_ok  "hvtp encloses the gates by hvtp.3" {::ufsar::mos_hvtp [::ufsar::mos_geometry [::ufsar::pfet_01v8_hvt_check {w 0.42 nf 2}] 0 0]} \
+    {expr {abs([lindex $r 0] - (0.06 + 0.17 + 0.055 - 0.18)) < 1e-6 && abs([lindex $r 1] + 0.18) < 1e-6 && abs([lindex $r 3] - 0.60) < 1e-6}}
+expect_err "hvtp gap that cannot close" {::ufsar::mos_hvtp {y0 0 y1 1 gates {{0 0.15} {0.6 0.75}}}} "*hvtp gap*would not close*"
+# guard rings
+foreach ring {ptap_ring ntap_ring} {
+    expect_ok  "$ring defaults" [list ::ufsar::${ring}_check {}] {expr {[dict get $r well] == 1}}
+    expect_ok  "$ring off-grid licon pitch corrected" [list ::ufsar::${ring}_check {licon_pitch 0.5512}] {expr {[dict get $r licon_pitch] == 0.550}}
+    expect_ok  "$ring off-grid mcon pitch corrected" [list ::ufsar::${ring}_check {mcon_pitch 0.5488}] {expr {[dict get $r mcon_pitch] == 0.550}}
+    expect_err "$ring licon pitch below licon.2" [list ::ufsar::${ring}_check {licon_pitch 0.335}] "*licon_pitch = 0.335 is below 0.34 (licon.1 + licon.2)*"
+    expect_err "$ring mcon pitch below ct.2" [list ::ufsar::${ring}_check {mcon_pitch 0.355}] "*mcon_pitch = 0.355 is below 0.36 (ct.1 + ct.2)*"
+    expect_err "$ring w off grid" [list ::ufsar::${ring}_check {w 2.0013}] "*w = 2.0013 is off the 0.005 grid*cannot close*"
+    expect_err "$ring h off grid" [list ::ufsar::${ring}_check {h 1.0025}] "*h = 1.0025 is off the 0.005 grid*"
+    expect_err "$ring closes on itself" [list ::ufsar::${ring}_check {w 0.2}] "*w = 0.2 is too small*difftap.3*"
+    expect_err "$ring too small for a contact per side" [list ::ufsar::${ring}_check {h 0.6 licon_pitch 1.0}] "*h = 0.6 is too small for one contact per side*"
+    expect_err "$ring well flag" [list ::ufsar::${ring}_check {well 2}] "*well must be 0 or 1*"
+    expect_err "$ring unknown key" [list ::ufsar::${ring}_check {pitch 1}] "*unknown parameter 'pitch'*"
+}
+expect_err "unknown ring" {::ufsar::ring_check ptap_moat {}} "*unknown ring*"
+expect_ok  "ring: no contact at a corner, each a pitch from it" {::ufsar::ring_geometry ptap_ring [::ufsar::ptap_ring_check {w 1.0 h 1.0}] 0 0} \
+    {expr {[llength [dict get $r licons]] == 8 && [lindex [dict get $r licons] 0 0] >= -0.125 + 0.34 - 1e-9}}
+expect_ok  "ring smallest accepted" {::ufsar::ntap_ring_check {w 0.83 h 0.83}} {expr {[dict get $r w] == 0.83}}
+# via stacks
+expect_ok  "viastack defaults" {::ufsar::viastack_check {}} {expr {[dict get $r top] eq "met2" && [dict get $r pitch] == 0.36}}
+expect_ok  "viastack met3 pitch from via2" {::ufsar::viastack_check {top met3}} {expr {[dict get $r pitch] == 0.40}}
+expect_ok  "viastack off-grid pitch corrected" {::ufsar::viastack_check {top met3 pitch 0.4012}} {expr {[dict get $r pitch] == 0.400}}
+expect_ok  "viastack off-grid w corrected" {::ufsar::viastack_check {w 1.0013}} {expr {[dict get $r w] == 1.000}}
+expect_ok  "viastack 1x1 met3 meets m3.6" {dict get [::ufsar::viastack_geometry [::ufsar::viastack_check {top met3}] 0 0] pads met3} \
+    {expr {([lindex $r 2] - [lindex $r 0]) * ([lindex $r 3] - [lindex $r 1]) >= 0.24 - 1e-9}}
+expect_err "viastack pitch below via2.2" {::ufsar::viastack_check {top met3 pitch 0.395}} "*pitch = 0.395 is below 0.400 for via2 via2.1a + via2.2*"
+expect_err "viastack pitch below ct.2" {::ufsar::viastack_check {top met1 pitch 0.355}} "*pitch = 0.355 is below 0.360 for mcon ct.1 + ct.2*"
+expect_err "viastack top met4" {::ufsar::viastack_check {top met4}} "*top must be met1, met2 or met3*"
+expect_err "viastack rows zero" {::ufsar::viastack_check {rows 0}} "*rows = 0 is outside*"
+expect_err "viastack cols too many" {::ufsar::viastack_check {cols 17}} "*cols = 17 is outside*"
+expect_err "viastack w breaks met1 enclosure" {::ufsar::viastack_check {rows 2 cols 2 top met2 w 0.6}} "*w = 0.600 breaks the met1 enclosure*m1.5*via.5a*"
+expect_err "viastack h breaks met2 enclosure" {::ufsar::viastack_check {top met3 h 0.35}} "*h = 0.350 breaks the met2 enclosure*"
+expect_err "viastack pads below m3.6" {::ufsar::viastack_check {top met3 w 0.4 h 0.4}} "*met3 pad 0.400 x 0.400 is below the area 0.24 (m3.6)*"
 expect_ok  "mcon defaults" {::ufsar::mcon_check {}} {expr {[dict get $r dir] eq "v"}}
 expect_err "mcon bad dir" {::ufsar::mcon_check {dir x}} "*dir must be h or v*"
 expect_err "polycon bad dir" {::ufsar::polycon_check {dir d}} "*dir must be h or v*"
