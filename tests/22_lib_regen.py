@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """22 lib_regen: the committed Liberty files lib/*.lib equal the regenerated
 build/views ones: same structure (groups, attributes, strings), every number
-within 1 % (times in ns also pass within 0.5 ps)."""
+within 1 % (times in ns also pass within 0.5 ps): tests/lib/libgate.py."""
 import glob
 import os
 import sys
@@ -10,6 +10,7 @@ sys.path.insert(0, "tests/lib")
 import kit  # noqa: E402,F401  (nokit check)
 sys.path.insert(0, "char")
 import libparse as lp  # noqa: E402
+import libgate  # noqa: E402  (tests/lib: the comparison shared with tests 24 and 25)
 
 run = sys.argv[1]
 B = os.environ.get("B", "build")
@@ -23,7 +24,7 @@ for ref in libs:
     if not os.path.exists(new):
         print("FAIL: %s missing (make views)" % new)
         sys.exit(1)
-    errs = lp.compare(lp.read(ref), lp.read(new))
+    errs = libgate.compare_files(ref, new)
     with open(os.path.join(run, os.path.basename(ref) + ".diff"), "w") as f:
         f.write("\n".join(errs) + "\n")
     n = len(lp.flatten(lp.read(ref)))

@@ -9,8 +9,7 @@ import sys
 
 sys.path.insert(0, "tests/lib")
 import kit  # noqa: E402,F401  (nokit check)
-sys.path.insert(0, "char")
-import libparse as lp  # noqa: E402
+import libgate  # noqa: E402  (tests/lib: the comparison of test 22)
 
 run = sys.argv[1]
 B = os.environ.get("B", "build")
@@ -38,7 +37,7 @@ damaged = text[:start] + "\\\n".join(rows) + text[end:]
 dpath = os.path.join(run, os.path.basename(ref))
 open(dpath, "w").write(damaged)
 print("damaged copy %s: cell_rise[3][3] %.10f -> %.10f" % (dpath, old, old / 2))
-errs = lp.compare(lp.read(dpath), lp.read(new))
+errs = libgate.compare_files(dpath, new)
 for e in errs:
     print("  " + e)
 if not errs:

@@ -2,7 +2,8 @@
 """31 sim_tablepoint: re-simulate one inner Liberty table point, index_1[2]
 (input transition) x index_2[4] (load), with a separate bench (PWL ramps, own
 measurements) on the R+C extraction, at every corner of build/views; delays
-and transitions must be within 5 % or 2 ps of the Liberty values."""
+and transitions must be within 5 % or 2 ps of the Liberty values
+(tests/lib/tablepoint.py)."""
 import glob
 import os
 import sys
@@ -14,6 +15,7 @@ sys.path.insert(0, "char")
 import celldesc as cd  # noqa: E402
 import libparse as lp  # noqa: E402
 import simbench as sb  # noqa: E402
+import tablepoint  # noqa: E402  (tests/lib: the rule, shared with test 26)
 
 run = sys.argv[1]
 B = sb.B
@@ -71,7 +73,7 @@ for libf in libs:
                         print("FAIL: %s %s %s: measurement %s failed" % (c, corner, tname, kind + key))
                         sys.exit(1)
                     x *= 1e9
-                    ok = abs(x - ref) <= max(0.05 * abs(ref), 0.002)
+                    ok = tablepoint.within(x, ref)
                     checked += 1
                     bad += not ok
                     print("  %s %s %s->%s %s [%d][%d] (%.4f ns, %.4f pF): sim %.4f lib %.4f ns (%+.1f %%) %s"
