@@ -5,6 +5,7 @@ proc ::ufsar_main {} {
 global env
     set repo $env(REPO)
     uplevel #0 [list source $repo/tech/template.tcl]
+    uplevel #0 [list source $repo/scripts/extract_rc.tcl]
     foreach f [lsort [glob $repo/pcells/*.tcl]] { uplevel #0 [list source $f] }
     set ::ufsar::lib sky130_ufsar_rh
     set cellname $::ufsar::lib\__$env(CELL)
@@ -22,6 +23,10 @@ global env
     property LEFclass $::ufsar::lefclass
     property LEFsite sky130_ufsar_rh_site
     property LEFsymmetry "X Y"
+    # implants carried to the cell edges where they end near them (pcells/base.tcl)
+    dict for {m rects} [::ufsar::implant_hints $w [::ufsar::t cell_h]] {
+        if {[llength $rects]} { property MASKHINTS_$m $rects }
+    }
     select top cell
     save $cellname
     gds write $cellname.gds
@@ -40,20 +45,11 @@ global env
     ext2spice cthresh 0
     ext2spice -o $cellname.spice
 
-    # R+C extraction for simulation (a cell without devices has nothing to resist)
+    # R+C extraction for simulation (scripts/extract_rc.tcl, the recipe the kit cells
+    # of tests/32 are extracted with; a cell without devices has nothing to resist)
     set fp [open $cellname.spice]; set net [read $fp]; close $fp
     if {[regexp -line {^X} $net]} {
-        extract do resistance
-        extract all
-        ext2sim labels on
-        ext2sim
-        extresist tolerance 10
-        extresist all
-        ext2spice lvs
-        ext2spice cthresh 0
-        ext2spice extresist on
-        ext2spice -o $cellname\_rc.spice
-        extract no resistance
+        ::ufsar::extract_rc $cellname
     } else {
         file copy -force $cellname.spice $cellname\_rc.spice
     }
