@@ -3,8 +3,8 @@ PDK_ROOT ?= /opt/pdk
 PDK      ?= sky130A
 export PDK_ROOT PDK
 LIB      := sky130_ufsar_rh
-CELLS    := inv_1 tap_1 fill_1 fill_2
-LOGIC    := inv_1
+CELLS    := inv_1 inv_2 inv_4 inv_8 buf_1 buf_2 buf_4 buf_8 tiehi_1 tielo_1 tap_1 fill_1 fill_2 fill_4 fill_8 decap_4
+LOGIC    := inv_1 inv_2 inv_4 inv_8 buf_1 buf_2 buf_4 buf_8
 CORNERS  := tt_025C_1v80 ss_n40C_1v60
 B        := build
 KIT      := $(PDK_ROOT)/$(PDK)
@@ -21,7 +21,7 @@ kit:
 # ---- per cell: layout (Magic Tcl) -> .mag .gds, extraction (C for LVS, R+C for sim), LEF;
 #      schematic netlist from xschem (the source of truth for LVS)
 define CELL_RULES
-$(B)/$(1)/layout.done: cells/$(1)/$(1).tcl $(wildcard pcells/*.tcl) tech/template.tcl scripts/build_cell.tcl scripts/run_magic.sh | kit
+$(B)/$(1)/layout.done: cells/$(1)/$(1).tcl $(wildcard pcells/*.tcl) tech/template.tcl scripts/build_cell.tcl scripts/extract_rc.tcl scripts/run_magic.sh | kit
 	@mkdir -p $(B)/$(1)
 	cd $(B)/$(1) && CELL=$(1) SRC=$(CURDIR)/cells/$(1)/$(1).tcl REPO=$(CURDIR) \
 	  bash $(CURDIR)/scripts/run_magic.sh $(CURDIR)/scripts/build_cell.tcl build_cell.log
@@ -69,7 +69,7 @@ BLOCK_DEPS := $(VIEWS) $(foreach c,$(CELLS),$(B)/$(c)/layout.done) $(wildcard bl
               scripts/block_flow.sh scripts/block_platform.sh
 $(B)/block/flow/DONE: $(BLOCK_DEPS)
 	rm -f $@
-	env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS bash scripts/block_flow.sh $(B)/block/flow
+	env -u MAKEFLAGS -u MAKELEVEL -u MFLAGS B=$(abspath $(B)) CELLS="$(CELLS)" bash scripts/block_flow.sh $(B)/block/flow
 	@touch $@
 block: $(B)/block/flow/DONE
 

@@ -48,6 +48,12 @@ def read_cells(path=None):
                 for o in d["out"]:
                     d["func"][o] = kv[o]
                 d["maxload"] = float(kv.get("maxload", LOAD_MAX_DEFAULT))
+            elif d["class"] == "tie":
+                d["out"] = kv["out"].split(",")
+                for o in d["out"]:
+                    if kv.get(o) not in ("0", "1"):
+                        raise SystemExit("cells.txt: %s: tie output %s must be 0 or 1" % (name, o))
+                    d["func"][o] = kv[o]
             elif d["class"] != "physical":
                 raise SystemExit("cells.txt: %s: unknown class %s" % (name, d["class"]))
             cells[name] = d

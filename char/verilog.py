@@ -76,8 +76,11 @@ def main():
                     L.append("        (%s => %s) = (%.3f, %.3f);  // slew %.4f ns, load %.4f pF"
                              % (p, o, r, f, s, ld))
                 L.append("    endspecify")
+        elif d["class"] == "tie":
+            for o in d["out"]:
+                L.append("    assign %s = 1'b%s;" % (o, d["func"][o]))
         else:
-            L.append("    // physical only (tap/fill): no logic")
+            L.append("    // physical only (tap/fill/decap): no logic")
         L += ["endmodule", "`endcelldefine", ""]
     tmp = a.out + ".tmp"
     with open(tmp, "w") as f:

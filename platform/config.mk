@@ -12,14 +12,13 @@ export GDS_FILES = $(sort $(wildcard $(PLATFORM_DIR)/gds/*.gds)) $(ADDITIONAL_GD
 export PLACE_SITE    = sky130_ufsar_rh_site
 export TAP_CELL_NAME = sky130_ufsar_rh__tap_1
 export TAPCELL_TCL  ?= $(PLATFORM_DIR)/tapcell.tcl
-export FILL_CELLS   ?= sky130_ufsar_rh__fill_1 sky130_ufsar_rh__fill_2
+export FILL_CELLS   ?= sky130_ufsar_rh__fill_8 sky130_ufsar_rh__fill_4 sky130_ufsar_rh__fill_2 sky130_ufsar_rh__fill_1
 export PDN_TCL      ?= $(PLATFORM_DIR)/pdn.tcl
 export MAKE_TRACKS  ?= $(PLATFORM_DIR)/make_tracks.tcl
 export FASTROUTE_TCL ?= $(PLATFORM_DIR)/fastroute.tcl
 
-# The library has one logic cell (inv_1): no buffer, no tie cell, no flip-flop.
-# Blocks come as structural netlists (SYNTH_NETLIST_FILES); nothing may be
-# buffered, resized, cloned or tied.
+# No flip-flop yet: blocks come as structural netlists (SYNTH_NETLIST_FILES),
+# signed off exactly as written; nothing may be buffered, resized, cloned or tied.
 export DONT_USE_CELLS ?=
 export SKIP_REPAIR_TIE_FANOUT = 1
 export REMOVE_ABC_BUFFERS = 1
@@ -53,7 +52,7 @@ export PWR_NETS_VOLTAGES ?= VPWR 1.8
 export GND_NETS_VOLTAGES ?= VGND 0.0
 export IR_DROP_LAYER ?= met1
 
-# No buffer in the library: the resizer's repair steps are stubbed out (see no_repair.tcl).
+# Structural blocks: the resizer's repair steps are stubbed out (see no_repair.tcl).
 export PRE_RESIZE_TCL = $(PLATFORM_DIR)/no_repair.tcl
 export PRE_CTS_TCL = $(PLATFORM_DIR)/no_cts.tcl
 export PRE_GLOBAL_ROUTE_TCL = $(PLATFORM_DIR)/no_repair.tcl

@@ -2,15 +2,15 @@
 # Assemble the ORFS platform folder for sky130_ufsar_rh under build/.
 # usage: scripts/block_platform.sh OUTDIR
 #   env: VIEWS (default build/views), CELLDIR (default build; holds <c>/sky130_ufsar_rh__<c>.gds),
-#        CELLS (default "inv_1 tap_1 fill_1 fill_2")
+#        CELLS (default: the Makefile's CELLS)
 # Copies platform/*.{mk,tcl} from the repo, our views, and the kit files we reuse
 # (sky130hd tech LEF layers/vias, .lyt, RC values, RCX rules) from $FLOW_HOME.
 set -eu
 OUT=$1
 REPO=$(cd "$(dirname "$0")/.." && pwd)
-VIEWS=${VIEWS:-$REPO/build/views}
-CELLDIR=${CELLDIR:-$REPO/build}
-CELLS=${CELLS:-inv_1 tap_1 fill_1 fill_2}
+VIEWS=${VIEWS:-${B:-$REPO/build}/views}
+CELLDIR=${CELLDIR:-${B:-$REPO/build}}
+CELLS=${CELLS:-$(make -s --no-print-directory -C "$REPO" print-CELLS)}
 LIB=sky130_ufsar_rh
 HD=${FLOW_HOME:-/opt/orfs/flow}/platforms/sky130hd
 mkdir -p "$OUT/gds"

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
 # KLayout sign-off DRC (kit deck sky130A_mr.drc, feol+beol+offgrid) on the arrays built
-# by make views: tapinvtap (tap | inv_1 | tap) and array2x4 (2 rows of tap/inv/inv/fill).
+# by make views: every array of tests/cases/arrays (each cell between taps, rows flipped and not).
 # Step 0 proves the deck really checks: a GDS drawn here with a met1 gap of 0.10 um
 # (rule m1.2: 0.14 um) must fail with m1.2.
 source tests/lib/common.sh
@@ -28,8 +28,9 @@ echo "step 0 deck self-check: $(dt $s) s"
 grep -Eq '^  m1\.2 +[1-9]' "$RUN/probe.txt" || fail "deck failed the probe but not with m1.2"
 
 # 1. arrays
-for pair in tapinvtap:$B/arrays/tapinvtap.gds array2x4:$B/arrays/array2x4.gds; do
-  top=${pair%%:*}; gds=${pair#*:}
+n=0
+for a in tests/cases/arrays/*.txt; do
+  top=$(basename "$a" .txt); gds=$B/arrays/$top.gds; n=$((n + 1))
   [ -f "$gds" ] || fail "missing $gds (built by make views)"
   s=$(now)
   scripts/klayout_drc.sh "$gds" "$top" "$RUN/$top" >"$RUN/$top.txt" 2>&1
@@ -38,4 +39,4 @@ for pair in tapinvtap:$B/arrays/tapinvtap.gds array2x4:$B/arrays/array2x4.gds; d
   echo "step $top: $(dt $s) s"
   [ $rc -eq 0 ] || fail "KLayout DRC on $top: $(tail -n 1 "$RUN/$top.txt")"
 done
-echo "PASS: deck catches a 0.10 um met1 gap; tapinvtap and array2x4 KLayout DRC clean"
+echo "PASS: deck catches a 0.10 um met1 gap; $n arrays KLayout DRC clean"

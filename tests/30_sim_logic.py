@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """30 sim_logic: for each logic cell, ngspice on its R+C extraction (every
 corner of build/views) and iverilog on the Verilog model run the same fixed
-input vectors (tests/cases/char_<cell>_vectors.txt, one vector every 2 ns,
+input vectors (tests/cases/vectors_<inputs>.txt, shared by the cells with those inputs, one vector every 2 ns,
 50 ps ramps, 5 fF per output); the outputs sampled 0.2 ns before the next
 change must agree (spice: below 20 % / above 80 % of Vdd, else undefined)."""
 import glob
@@ -30,7 +30,7 @@ bad = 0
 for c, d in sorted(cd.read_cells().items()):
     if d["class"] != "comb":
         continue
-    vf = "tests/cases/char_%s_vectors.txt" % c
+    vf = "tests/cases/vectors_%s.txt" % "_".join(sorted(d["in"]))
     if not os.path.exists(vf):
         print("FAIL: no %s" % vf)
         sys.exit(1)

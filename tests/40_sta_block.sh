@@ -1,7 +1,7 @@
 #!/usr/bin/env bash
 # OpenSTA times the block's structural netlist (block/block.v, block/block.sdc)
 # with our Liberty at each corner: the worst in->out path must run through the
-# 12 inverters of a chain with nonzero delay, and ss_n40C_1v60 must be slower than tt.
+# 12 inverters and buffers of a chain with nonzero delay, and ss_n40C_1v60 must be slower than tt.
 source tests/lib/common.sh
 RUN=$1; mkdir -p "$RUN"
 VIEWS=${VIEWS:-$B/views}
@@ -25,16 +25,16 @@ TCL
   grep -qi "error" "$RUN/sta_$k.log" && fail "sta $k reported an error: $(grep -i -m1 error "$RUN/sta_$k.log")"
   # first report is the max path
   awk '/^Startpoint/{n++} n==1' "$RUN/sta_$k.log" > "$RUN/max_$k.rpt"
-  ninv=$(grep -c "(${LIB}__inv_1)" "$RUN/max_$k.rpt")
-  [ "$ninv" -eq 12 ] || fail "$k: max path has $ninv inverter stages, expected 12"
+  ninv=$(grep -cE "\(${LIB}__(inv|buf)_[0-9]+\)" "$RUN/max_$k.rpt")
+  [ "$ninv" -eq 12 ] || fail "$k: max path has $ninv inverter/buffer stages, expected 12"
   arr=$(awk '/data arrival time/{print $1; exit}' "$RUN/max_$k.rpt")
   in_d=$(awk '/input external delay/{print $1; exit}' "$RUN/max_$k.rpt")
   d=$(echo "$arr - $in_d" | bc -l)
   d=$(printf "%.4f" "$d")
-  echo "$k: in->out through 12 x inv_1: $d ns (arrival $arr ns)"
+  echo "$k: in->out through 12 inverters and buffers: $d ns (arrival $arr ns)"
   [ "$(echo "$d > 0" | bc -l)" = 1 ] || fail "$k: path delay $d is not positive"
   grep -q "slack (MET)" "$RUN/max_$k.rpt" || fail "$k: max path does not meet the 5 ns virtual clock"
   ARR[$k]=$d
 done
 [ "$(echo "${ARR[ss_n40C_1v60]} > ${ARR[tt_025C_1v80]}" | bc -l)" = 1 ] || fail "ss path (${ARR[ss_n40C_1v60]}) not slower than tt (${ARR[tt_025C_1v80]})"
-echo "PASS: 12-inverter chain tt ${ARR[tt_025C_1v80]} ns, ss ${ARR[ss_n40C_1v60]} ns"
+echo "PASS: 12-cell chain tt ${ARR[tt_025C_1v80]} ns, ss ${ARR[ss_n40C_1v60]} ns"

@@ -1,6 +1,6 @@
 #!/usr/bin/env bash
-# The test block (block/: 48 x sky130_ufsar_rh__inv_1 in 4 chains, plus taps and
-# fills) through ORFS with our platform to 6_final.gds, then sign-off of the
+# The test block (block/: 4 chains of every inverter and buffer, the tie cells and
+# decaps, plus taps and fills) through ORFS with our platform to 6_final.gds, then sign-off of the
 # merged GDS: Magic DRC drc(full) zero errors, KLayout deck zero violations,
 # netgen LVS of the Magic extraction against the flow's final Verilog (and
 # against block/block.v) with the cells' xschem netlists: circuits match uniquely.
@@ -20,7 +20,15 @@ GDS=$RES/6_final.gds
 [ -s "$GDS" ] && [ -s "$RES/6_final.v" ] || fail "flow wrote no 6_final.gds/.v"
 RPT=$FLOW/reports/sky130_ufsar_rh/ufsar_block/base/5_route_drc.rpt
 drt=0; [ -f "$RPT" ] && drt=$(grep -c "violation type" "$RPT")
-echo "flow: $(grep -c ' sky130_ufsar_rh__inv_1 ' "$RES/6_final.v") inverters in 6_final.v, $(grep -c ' sky130_ufsar_rh__tap_1 ' "$RES/6_final.def") taps, router DRC markers: $drt"
+echo "flow: $(grep -c ' sky130_ufsar_rh__tap_1 ' "$RES/6_final.def") taps, router DRC markers: $drt"
+# the block uses every cell of the library (placed instances of the routed DEF)
+missing=""
+for c in $(make -s --no-print-directory print-CELLS); do
+  n=$(awk '/^COMPONENTS/,/^END COMPONENTS/' "$RES/6_final.def" | grep -c " sky130_ufsar_rh__$c ")
+  printf '  %-10s %3d\n' "$c" "$n"
+  [ "$n" -gt 0 ] || missing="$missing $c"
+done
+[ -z "$missing" ] || fail "the block does not use:$missing"
 [ "$drt" = 0 ] || fail "detailed router left $drt DRC violations ($RPT)"
 
 # 2. Magic DRC, drc(full), whole hierarchy
@@ -42,7 +50,7 @@ rc=$?; tail -n 3 "$RUN/klayout_drc.txt"
 step magic_ext "$RUN/magic_ext.log" env STEPS=ext GDS="$GDS" TOP=ufsar_block OUT="$RUN/magic" \
   magic -dnull -noconsole -rcfile "$MAGICRC" "$REPO/scripts/block_magic.tcl"
 [ -s "$RUN/magic/ufsar_block.spice" ] || fail "Magic extraction wrote nothing ($RUN/magic_ext.log)"
-step lvs_final_v - bash scripts/block_lvs.sh "$RUN/magic/ufsar_block.spice" "$RES/6_final.v" "$RUN/lvs_final" \
+step lvs_final_v - env DEF="$RES/6_final.def" bash scripts/block_lvs.sh "$RUN/magic/ufsar_block.spice" "$RES/6_final.v" "$RUN/lvs_final" \
   || fail "LVS vs 6_final.v: $(grep -m1 'Final result' "$RUN/lvs_final/lvs.txt")"
 step lvs_block_v - bash scripts/block_lvs.sh "$RUN/magic/ufsar_block.spice" "$REPO/block/block.v" "$RUN/lvs_block" \
   || fail "LVS vs block/block.v: $(grep -m1 'Final result' "$RUN/lvs_block/lvs.txt")"

@@ -13,7 +13,7 @@ GDS=$RES/6_final.gds; V=$RES/6_final.v
 # the undamaged copy must pass (otherwise a failure below proves nothing)
 step magic_ext_ok "$RUN/ok.log" env STEPS=ext GDS="$GDS" TOP=ufsar_block OUT="$RUN/ok" \
   magic -dnull -noconsole -rcfile "$MAGICRC" "$REPO/scripts/block_magic.tcl"
-step lvs_ok "$RUN/lvs_ok.txt" bash scripts/block_lvs.sh "$RUN/ok/ufsar_block.spice" "$V" "$RUN/lvs_ok" \
+step lvs_ok "$RUN/lvs_ok.txt" env DEF="$RES/6_final.def" bash scripts/block_lvs.sh "$RUN/ok/ufsar_block.spice" "$V" "$RUN/lvs_ok" \
   || fail "undamaged block does not pass LVS: $(tail -n 1 "$RUN/lvs_ok.txt")"
 
 step damage - "${PYTHON_EXE:-python3}" scripts/block_damage_railshort.py "$GDS" "$RUN/damaged.gds" ufsar_block \
@@ -21,7 +21,7 @@ step damage - "${PYTHON_EXE:-python3}" scripts/block_damage_railshort.py "$GDS" 
 step magic_ext_damaged "$RUN/dmg.log" env STEPS=ext GDS="$RUN/damaged.gds" TOP=ufsar_block OUT="$RUN/dmg" \
   magic -dnull -noconsole -rcfile "$MAGICRC" "$REPO/scripts/block_magic.tcl"
 [ -s "$RUN/dmg/ufsar_block.spice" ] || fail "Magic extraction of the damaged copy wrote nothing"
-step lvs_damaged "$RUN/lvs_dmg.txt" bash scripts/block_lvs.sh "$RUN/dmg/ufsar_block.spice" "$V" "$RUN/lvs_dmg"
+step lvs_damaged "$RUN/lvs_dmg.txt" env DEF="$RES/6_final.def" bash scripts/block_lvs.sh "$RUN/dmg/ufsar_block.spice" "$V" "$RUN/lvs_dmg"
 rc=$?
 [ $rc -ne 0 ] || fail "LVS passed on the block with a VPWR-VGND rail short"
 # expected reason: one supply net only in the extracted top cell, and netgen says so

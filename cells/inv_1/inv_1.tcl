@@ -27,9 +27,9 @@ set ay 1.45
 set pc [::ufsar::polycon_draw {dir h} 0.465 $ay]
 ::ufsar::rect poly [dict get $pc px1] [dict get $pc py0] $g1 [dict get $pc py1]
 
-# pins on met1
+# pins on met1, each covering a met2 track (x = 0.23, 1.15) by 0.13 on both sides
 ::ufsar::rect viali 0.38 [expr {$ay - 0.085}] 0.55 [expr {$ay + 0.085}]
-::ufsar::pin A metal1 0.32 1.05 0.61 1.90 input signal
+::ufsar::pin A metal1 0.10 1.05 0.61 1.90 input signal
 set yc [expr {($nd0 + $nd1) / 2.0}]
 ::ufsar::rect viali $nd0 [expr {$ay - 0.085}] $nd1 [expr {$ay + 0.085}]
-::ufsar::pin Y metal1 [expr {$nd0 - 0.03}] 0.70 [expr {$nd1 + 0.03}] 2.20 output signal
+::ufsar::pin Y metal1 [expr {$nd0 - 0.03}] 0.70 1.28 2.20 output signal

@@ -1,0 +1,43 @@
+# sky130_ufsar_rh__buf_1: X = A in 3 sites. Stage 1 (A -> X1) in the lower half (lower
+# NMOS, PMOS below the VPWR rail), stage 2 (X1 -> X) in the upper half (PMOS above the
+# rail, upper NMOS), on the same columns. X1 leaves its drain column in the lower gap and
+# climbs an li strip right of the diffusion to stage 2's poly contact in the upper gap.
+set ::ufsar::lefclass CORE
+set w [::ufsar::frame_draw 1.38]
+set x0 0.135
+set n1 [::ufsar::nfet_01v8_draw {w 0.65 l 0.15 nf 1} $x0 0.53]
+set p1 [::ufsar::pfet_01v8_hvt_draw {w 0.65 l 0.15 nf 1} $x0 1.80]
+set p2 [::ufsar::pfet_01v8_hvt_draw {w 0.68 l 0.15 nf 1} $x0 2.92]
+set n2 [::ufsar::nfet_01v8_draw {w 0.65 l 0.15 nf 1} $x0 4.37]
+lassign [lindex [dict get $n1 cols] 0] s0 s1
+lassign [lindex [dict get $n1 cols] 1] d0 d1
+lassign [lindex [dict get $n1 gates] 0] g0 g1
+set xs [expr {($s0 + $s1) / 2.0}]; set xd [expr {($d0 + $d1) / 2.0}]
+# gates: stage 1 from the lower NMOS to the lower PMOS, stage 2 from the upper PMOS to the upper NMOS
+::ufsar::rect poly $g0 [dict get $n1 py1] $g1 [dict get $p1 py0]
+::ufsar::rect poly $g0 [dict get $p2 py1] $g1 [dict get $n2 py0]
+# sources: NMOS to the VGND li rails, both PMOS to one mcon in the VPWR rail
+::ufsar::rect locali $s0 0.0 $s1 [dict get $n1 lcy1]
+::ufsar::rect locali $s0 [dict get $n2 lcy0] $s1 [::ufsar::t cell_h]
+::ufsar::rect locali $s0 [dict get $p1 lcy0] $s1 [dict get $p2 lcy1]
+::ufsar::mcon_draw {dir v} $xs [::ufsar::t vpwr_y]
+# drains: X1 (lower half), X (upper half)
+::ufsar::rect locali $d0 [dict get $n1 lcy0] $d1 [dict get $p1 lcy1]
+::ufsar::rect locali $d0 [dict get $p2 lcy0] $d1 [dict get $n2 lcy1]
+# A: poly contact on the source column in the lower gap
+set yl 1.48
+::ufsar::polycon_draw {dir h} $xs $yl
+::ufsar::rect viali [expr {$xs - 0.085}] [expr {$yl - 0.085}] [expr {$xs + 0.085}] [expr {$yl + 0.085}]
+::ufsar::track_pin A [expr {$xs - 0.115}] 0.60 [expr {$xs + 0.115}] 2.20 input 0.07 [expr {$w - 0.07}]
+# X1: drain column -> li strip right of the diffusion -> poly contact in the upper gap,
+# poly back to stage 2's gate under X's drain column
+set yh 4.075
+set xp [::ufsar::snap [expr {$d1 + 0.17 + 0.085}]]
+::ufsar::rect locali $d1 [expr {$yl - 0.085}] [expr {$xp + 0.085}] [expr {$yl + 0.085}]
+::ufsar::rect locali [expr {$xp - 0.085}] [expr {$yl - 0.085}] [expr {$xp + 0.085}] [expr {$yh + 0.165}]
+set pc [::ufsar::polycon_draw {dir v} $xp $yh]
+::ufsar::rect poly $g0 [expr {$yh - 0.085}] [dict get $pc px0] [expr {$yh + 0.085}]
+# X on met1 over its drain column above the VPWR rail
+set yo 3.40
+::ufsar::mcon_draw {dir v} $xd $yo
+::ufsar::track_pin X [expr {$xd - 0.115}] [expr {$yo - 0.145}] [expr {$xd + 0.115}] 4.90 output 0.07 [expr {$w - 0.07}]

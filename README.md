@@ -17,14 +17,16 @@ iverilog, yosys, openroad/sta, ORFS in `FLOW_HOME`, and the sky130A kit in `PDK_
 | folder | what |
 |---|---|
 | tech/ | the template and rules as one Tcl dict (template.tcl), the SITE (site.tlef) |
-| pcells/ | Magic Tcl PCells: nfet/pfet (mos.tcl), ptap/ntap (tap.tcl), mcon/polycon (via.tcl), the row frame |
+| pcells/ | Magic Tcl PCells: nfet/pfet/pfet_hvt (mos.tcl), ptap/ntap (tap.tcl), ptap/ntap guard rings (ring.tcl), mcon/polycon/via stacks li1..met3 (via.tcl), the three-band drive stage and the inverters/buffers drawn from it (stage.tcl), tie and decap cells (tie.tcl), the row frame (frame.tcl) |
 | cells/<cell>/ | the cell's layout Tcl and its xschem schematic, side by side |
-| char/ | ngspice benches, Liberty and Verilog writers |
+| char/ | ngspice characterisation, Liberty and Verilog writers (methods: char/README.md) |
 | lef/ lib/ verilog/ | committed views, written by `make`, never by hand |
 | platform/ | ORFS platform for the SITE |
 | block/ | a routed test block |
 | scripts/ | build and sign-off helpers (Magic, netgen, KLayout) |
 | tests/ | numbered tests (0x kit and PCells, 1x cell DRC/LVS, 2x views, 3x simulation, 4x block, 5x uniqueness); tests/cases/ our inputs, tests/unmet.tsv figures not yet met |
 
-Cells: `sky130_ufsar_rh__inv_1`, `__tap_1`, `__fill_1`, `__fill_2`.
+Cells (`sky130_ufsar_rh__` + name): `inv_1`, `inv_2`, `inv_4`, `inv_8`, `buf_1`, `buf_2`,
+`buf_4`, `buf_8`, `tiehi_1`, `tielo_1`, `tap_1`, `fill_1`, `fill_2`, `fill_4`, `fill_8`,
+`decap_4`. How the drives use the template's two NMOS bands: docs/template.md.
 Corners: `tt_025C_1v80`, `ss_n40C_1v60`.

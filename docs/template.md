@@ -33,13 +33,18 @@ Every number below is a key of the rules dict in tech/template.tcl; the PCell `f
 | P-well | y < 1.60 and y > 3.84 | NMOS; the substrate (VNB) |
 | rail mcons | 0.17 at x = 0.23 + 0.46 k on the VGND lines | a flipped row's mcons land on the same spots (a 0.17 contact never grows) |
 | diffusion | ≥ 0.135 from the left/right cell edge | half of difftap.3 |
-| pins | met1; x on the 0.46 grid where possible, spanning several 0.34 tracks | router access |
+| pins | met1; each signal pin covers a met2 track x = 0.23 + 0.46 k by 0.13 on both sides (a via1 landing) over ≥ 0.26 in y (tests/28_pin_tracks.py) | router access |
+| implants | NSDM/PSDM carried to the cell edge where they end within 0.38 of it (Magic mask hints, pcells/base.tcl) | abutting cells' implants merge (nsdm.1/psdm.1 0.38) |
 
 How rows abut: rows sit on the 5.44 pitch. Because the rails (VGND, VPWR, VGND) and the
 wells are symmetric about y = 2.72, an MX-flipped row is electrically the same as an
 unflipped one; the placer may flip rows freely. Power is not `-followpins` (that alternates
 VDD/VSS per row edge): the platform draws met1 VGND stripes on every row edge and VPWR
 stripes on every row middle (platform/pdn.tcl).
+
+Row ends: the tap cell is also the endcap (platform/tapcell.tcl). Drive cells keep
+their diffusion only 0.135 from their edges, so their PMOS relies on the neighbour's
+N-well beyond the edge (diff/tap.8); every neighbour, tap included, has the full band.
 
 Cells with taps: `tap_1` (2 sites: an N-tap needs 0.18 N-well on each side) ties the N-well
 to VPWR and both P-well bands to VGND. Other cells carry no taps and rely on tap cells
@@ -49,3 +54,34 @@ sign-off DRC is done on arrays (tests/cases/arrays/).
 Arrangement chosen as recommended; no measured reason to change it yet. The cost is height:
 an inverter is 1.38 × 5.44 = 7.51 µm², twice the kit's inv_1 (1.38 × 2.72), because its
 upper P-well band is empty. Flip-flops, which use both NMOS bands, recover this.
+
+## Drives: the upper P-well band in inverters and buffers
+
+Drive cells (`inv_2/4/8`, `buf_2/4/8`, pcells/stage.tcl) draw each gate as one vertical
+poly line over three diffusion bands that share their source/drain columns:
+
+| band | y (µm) | device | per gate |
+|---|---|---|---|
+| lower NMOS | 0.53 – 1.18 | nfet_01v8 | W 0.65 |
+| PMOS | 1.80 – 3.60, under the VPWR rail | pfet_01v8_hvt | W 1.80 |
+| upper NMOS | 4.37 – 5.02 | nfet_01v8 | W 0.65 |
+
+So one gate is a whole inverter of NMOS 1.30 / PMOS 1.80 (the kit's inv_2 has 1.30 /
+2.00), and inv_N has N/2 gates. Sources go to the VGND li rails (NMOS) and through an mcon
+into the VPWR rail (PMOS); each drain column is one li strip from the lower to the upper
+NMOS. The gap between the lower NMOS and the PMOS (poly contact at y = 1.48) carries the
+input; the gap above the PMOS (y = 4.075) carries a buffer's inner node X1 to its second
+stage. A buffer's first stage is one gate (two in buf_8) over the lower NMOS and the PMOS
+only, sharing a source column with the second stage. Outputs are met1 over the drain
+columns above the VPWR rail (y = 3.255 …), inputs met1 below it.
+
+`buf_1` (3 sites, as the kit's) stacks its stages instead: stage 1 in the lower half
+(lower NMOS, PMOS 0.65 below the rail), stage 2 in the upper half (PMOS 0.68 above the
+rail, upper NMOS) on the same columns; X1 climbs an li strip right of the diffusion.
+
+Area against the kit (both heights counted): inv_1, inv_2, buf_1, buf_2 are 2 × the kit's
+(same width), inv_4 1.6 ×, buf_4 1.67 ×, inv_8 1.11 ×, buf_8 1.33 ×.
+
+Tie cells (`tiehi_1`, `tielo_1`, pcells/tie.tcl, 4 sites) drive their output from a
+transistor's drain (a cross-coupled NMOS/PMOS pair), never from a rail. `decap_4` is an
+L = 1 NMOS with its gate on VPWR and an L = 1 PMOS with its gate on VGND.
