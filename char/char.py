@@ -5,16 +5,20 @@ usage: char.py --cell inv_1 --corner tt_025C_1v80 --netlist <cell_rc.spice> --ou
 
 One ngspice run (model loading dominates) in <dir>: leakage per input state
 (op), then for every timing arc a .control loop over the 7x7 table of input
-transition x output load. Each transient has one input rise and one input
-fall edge (ramp, PULSE source; 20-80 % time = index_1, so the 0-100 % ramp
-lasts index_1/0.6). Measured per edge:
+transition x output load. Methods: char/README.md. Each transient has one
+input rise and one input fall edge (ramp, PULSE source; 20-80 % time =
+index_1, so the 0-100 % ramp lasts index_1/0.6). Measured per edge:
   delay      50 % input to 50 % output
   transition 20 % - 80 % of the output
-  energy     E = Vdd * charge drawn from VPWR over the edge window,
-             internal energy = E - C_load*Vdd^2/2 (the kit's convention:
-             switching of the load is not internal; falling output gives
-             about -C_load*Vdd^2/2)
-  input cap  charge drawn from the input source over the edge / Vdd
+  energy     E = Vdd * charge drawn from VPWR and VPB (N-well bias) over the
+             edge window, internal energy = E - C_load*Vdd^2/2 (the kit's
+             convention: switching of the load is not internal; falling
+             output gives about -C_load*Vdd^2/2)
+  leakage    Vdd * (I(VPWR) + I(VPB)) per input state (op, gmin 1e-21 S)
+  input cap  delay-equivalent, charge to threshold: charge drawn from the
+             input source from the start of the edge to the input's 50 %
+             crossing / (Vdd/2), at table point [N_MID][N_MID] of the pin's
+             first arc (side inputs sensitise it); rise and fall apart
 Results -> <dir>/char.json (read by liberty.py).
 """
 import argparse
@@ -28,6 +32,9 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import celldesc as cd  # noqa: E402
 
 TD = 0.2e-9  # first edge start
+GMIN_LEAK = 1e-21   # S, leakage operating points
+N_MID = 3    # table point of the pin capacitance: index_1[3] x index_2[3]
+
 
 
 def edge_window(slew_ns, load_pf):
@@ -65,7 +72,9 @@ def deck(cellname, ports, netlist, corner, desc, arclist):
     L.append("XDUT %s %s" % (" ".join(net[p] for p in ports), cellname))
     L.append(".control")
     L.append("set num_threads=1")
-    # leakage per state
+    # leakage per state, with gmin 1e-21 S: the default 1e-12 S across every
+    # junction draws ~1 pA at Vdd, as much as the leakage itself
+    L.append("option gmin=%g" % GMIN_LEAK)
     for k, st in enumerate(cd.states(desc)):
         for p, v in st.items():
             L.append("alter @V%s[pulse] = [ %g %g 1n 1n 1n 1n 2n ]" % (p, v * vdd, v * vdd))
@@ -73,6 +82,7 @@ def deck(cellname, ports, netlist, corner, desc, arclist):
         L.append("let pleak = -%g*(i(VVPWR)+i(VVPB))" % vdd)
         L.append('echo "LEAK %d $&pleak"' % k)
         L.append("destroy all")
+    L.append("option gmin=1e-12")   # transients: ngspice's default
     for a, arc in enumerate(arclist):
         p, o = arc["pin"], arc["out"]
         for q, v in arc["side"].items():
@@ -82,7 +92,8 @@ def deck(cellname, ports, netlist, corner, desc, arclist):
         oe_f = "fall" if oe_r == "rise" else "rise"
         for i, s in enumerate(slews):
             for j, c in enumerate(loads):
-                T, pw = edge_window(s, c)
+                # settle time scales with the drive: a cell of maxload 4 x 0.18 pF is 4 x stronger
+                T, pw = edge_window(s, c * cd.LOAD_MAX_DEFAULT / desc["maxload"])
                 t1 = TD + T + pw          # input fall starts
                 tstop = t1 + T + pw
                 step = max(0.5e-12, min(2e-12, T / 50))  # max step; vs 0.2-1 ps steps: < 0.2 ps
@@ -97,22 +108,23 @@ def deck(cellname, ports, netlist, corner, desc, arclist):
                     "meas tran t2 trig v(out_{o}) val={a2} {oe_f}=1 targ v(out_{o}) val={b2} {oe_f}=1",
                     "meas tran q1 integ i(VVPWR) from={w0} to={w1}",
                     "meas tran q2 integ i(VVPWR) from={w1} to={w2}",
-                    "meas tran c1 integ i(V{p}) from={w0} to={w1}",
-                    "meas tran c2 integ i(V{p}) from={w1} to={w2}",
+                    "meas tran b1 integ i(VVPB) from={w0} to={w1}",
+                    "meas tran b2 integ i(VVPB) from={w1} to={w2}",
+                    # charge into the input up to its 50 % crossing (pin capacitance)
+                    "meas tran c1 integ i(V{p}) from={w0} to={h0}",
+                    "meas tran c2 integ i(V{p}) from={w1} to={h1}",
                 ]
                 a1, b1 = (lo, hi) if oe_r == "rise" else (hi, lo)
                 a2, b2 = b1, a1
                 for line in m:
                     L.append(line.format(p=p, o=o, h=fmt(h), oe_r=oe_r, oe_f=oe_f,
                                          a1=fmt(a1), b1=fmt(b1), a2=fmt(a2), b2=fmt(b2),
-                                         w0=fmt(TD), w1=fmt(t1), w2=fmt(tstop)))
-                L.append('echo "RES %d %d %d $&d1 $&d2 $&t1 $&t2 $&q1 $&q2 $&c1 $&c2"' % (a, i, j))
+                                         w0=fmt(TD), w1=fmt(t1), w2=fmt(tstop),
+                                         h0=fmt(TD + T / 2), h1=fmt(t1 + T / 2)))
+                L.append('echo "RES %d %d %d $&d1 $&d2 $&t1 $&t2 $&q1 $&q2 $&b1 $&b2 $&c1 $&c2"' % (a, i, j))
                 L.append("destroy all")
     L += ["quit", ".endc", ".end", ""]
     return "\n".join(L)
-
-
-N_MID = 3
 
 
 def main():
@@ -149,7 +161,7 @@ def main():
                 raise SystemExit("leakage state %s failed (%s/ngspice.out)" % (w[1], a.out))
             leak[int(w[1])] = float(w[2])
         elif w[:1] == ["RES"]:
-            if len(w) != 12 or not all(num.match(x) for x in w[4:]):
+            if len(w) != 14 or not all(num.match(x) for x in w[4:]):
                 raise SystemExit("measure failed: %s (%s/ngspice.out)" % (line, a.out))
             res[tuple(int(x) for x in w[1:4])] = [float(x) for x in w[4:]]
     slews, loads = cd.indices(desc)
@@ -159,17 +171,22 @@ def main():
     _, _, vdd = cd.corner(a.corner)
     out = {"cell": a.cell, "corner": a.corner, "vdd": vdd, "slews": slews, "loads": loads,
            "leakage_nW": [leak[k] * 1e9 for k in range(nst)],
-           "states": [cd.when_string(s) for s in cd.states(desc)], "arcs": []}
+           "states": [cd.when_string(s) for s in cd.states(desc)], "arcs": [],
+           # pin -> {"rise", "fall"} pF, charge to the 50 % crossing / (Vdd/2)
+           "pin_cap_pf": {},
+           "pin_cap_method": "charge into the pin to its 50 %% crossing / (Vdd/2), "
+                             "table point [%d][%d] of the pin's first arc" % (N_MID, N_MID)}
     for k, arc in enumerate(arclist):
         f0 = cd.evaluate(desc["func"][arc["out"]], dict(arc["side"], **{arc["pin"]: 0}))
         tab = {n: [[0.0] * len(loads) for _ in slews] for n in
                ("cell_rise", "cell_fall", "rise_transition", "fall_transition", "rise_power", "fall_power")}
-        cin = {}
         for i in range(len(slews)):
             for j, c in enumerate(loads):
-                d1, d2, t1, t2, q1, q2, c1, c2 = res[(k, i, j)]
+                d1, d2, t1, t2, q1, q2, b1, b2, c1, c2 = res[(k, i, j)]
                 half_cv2 = 0.5 * c * vdd * vdd              # pJ
-                e1, e2 = -q1 * vdd * 1e12 - half_cv2, -q2 * vdd * 1e12 - half_cv2
+                # energy drawn from VPWR and from VPB (both at Vdd)
+                e1 = -(q1 + b1) * vdd * 1e12 - half_cv2
+                e2 = -(q2 + b2) * vdd * 1e12 - half_cv2
                 # edge 1: input rises; output edge is rise if f0 == 0
                 r1 = "rise" if f0 == 0 else "fall"
                 r2 = "fall" if r1 == "rise" else "rise"
@@ -177,9 +194,13 @@ def main():
                     tab["cell_" + r][i][j] = d * 1e9
                     tab[r + "_transition"][i][j] = t * 1e9
                     tab[r + "_power"][i][j] = e
-                if (i, j) == (N_MID, N_MID):
-                    cin = {"rise": -c1 / vdd * 1e12, "fall": c2 / vdd * 1e12}
-        out["arcs"].append(dict(arc, tables=tab, cin_pf=cin))
+                if (i, j) == (N_MID, N_MID) and arc["pin"] not in out["pin_cap_pf"]:
+                    out["pin_cap_pf"][arc["pin"]] = {"rise": -c1 / (vdd / 2) * 1e12,
+                                                     "fall": c2 / (vdd / 2) * 1e12}
+        out["arcs"].append(dict(arc, tables=tab))
+    missing = [p for p in desc["in"] if p not in out["pin_cap_pf"]]
+    if missing:
+        raise SystemExit("inputs %s drive no output: no arc to measure their capacitance" % missing)
     with open(os.path.join(a.out, "char.json"), "w") as f:
         json.dump(out, f, indent=1, sort_keys=True)
     print("%s %s: %d arcs, %d points, ok" % (a.cell, a.corner, len(arclist), len(res)))

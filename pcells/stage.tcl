@@ -189,7 +189,7 @@ proc ::ufsar::buf_draw {nf2 {nf1 1}} {
     set pc [::ufsar::polycon_draw {dir v} $xa $yl]
     ::ufsar::rect poly [dict get $pc px1] [expr {$yl - 0.085}] [lindex [dict get $s gates] [expr {$nf1 - 1}] 1] [expr {$yl + 0.085}]
     ::ufsar::rect viali [expr {$xa - 0.085}] [expr {$yl - 0.085}] [expr {$xa + 0.085}] [expr {$yl + 0.085}]
-    ::ufsar::track_pin A [expr {$xa - 0.115}] 0.60 [expr {$xa + 0.115}] 2.20 input 0.07 [expr {$x0 - 0.04}]
+    ::ufsar::track_pin A [expr {$xa - 0.115}] 0.60 [expr {$xa + 0.115}] 2.20 input 0.07 [expr {$w - 0.07}]
     # X1: stage 1's drain column (nf1 - 1: 0 or 1) up into gap_hi, across to the poly
     # contact on the shared source column nf1
     set c1 [expr {$nf1 - 1}]

@@ -2,7 +2,9 @@
 """28 pin_tracks: every signal pin of every cell in lef/ (the committed LEF) has a met1
 rectangle that covers a met2 track x = 0.23 + 0.46 k by at least 0.13 on each side
 (half a via1 landing, 0.26 wide) over at least 0.26 in y: the router reaches pins on
-those tracks (docs/template.md). The cover function is first tried on rectangles just
+those tracks (docs/template.md). Every signal pin rectangle lies inside the cell's
+outline (0..SIZE): a pin 0.005 outside it on any side is refused. The cover
+function is first tried on rectangles just
 past each limit (0.005 short on either side, 0.005 too low) and must refuse them."""
 import re
 import sys
@@ -38,9 +40,27 @@ for r, want in cases:
         sys.exit(1)
 print("self-check: a rect 0.005 short of a track's landing, or 0.005 too low, is refused")
 
+
+def inside(rect, size):
+    """the rect lies within the outline 0..w x 0..h"""
+    x0, y0, x1, y1 = rect
+    w, h = size
+    return x0 >= -EPS and y0 >= -EPS and x1 <= w + EPS and y1 <= h + EPS
+
+
+for r, want in (((0.0, 0.0, 1.38, 5.44), True), ((-0.005, 1.0, 0.5, 2.0), False),
+                ((1.0, 1.0, 1.385, 2.0), False), ((0.1, -0.005, 0.5, 2.0), False),
+                ((0.1, 1.0, 0.5, 5.445), False)):
+    if inside(r, (1.38, 5.44)) != want:
+        print("FAIL: self-check: %s inside 1.38 x 5.44 gave %s" % (r, not want))
+        sys.exit(1)
+print("self-check: a pin rect 0.005 outside the outline on any side is refused")
+
 txt = open("lef/sky130_ufsar_rh.lef").read()
 bad, n = [], 0
 for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1\n", txt, re.S | re.M):
+    sz = re.search(r"^  SIZE (\S+) BY (\S+) ;", m.group(2), re.M)
+    size = (float(sz.group(1)), float(sz.group(2)))
     for p in re.finditer(r"^  PIN (\S+)\n(.*?)^  END \1\n", m.group(2), re.S | re.M):
         body = p.group(2)
         if not re.search(r"USE SIGNAL", body):
@@ -51,7 +71,11 @@ for m in re.finditer(r"^MACRO (\S+)\n(.*?)^END \1\n", txt, re.S | re.M):
             t = line.split()
             if t[:1] == ["LAYER"]:
                 layer = t[1]
-            elif t[:1] == ["RECT"] and layer == "met1":
+            elif t[:1] == ["RECT"]:
+                if not inside(tuple(float(v) for v in t[1:5]), size):
+                    bad.append("%s %s: %s RECT %s outside the outline %g x %g" %
+                               (m.group(1), p.group(1), layer, " ".join(t[1:5]), *size))
+            if t[:1] == ["RECT"] and layer == "met1":
                 x = covered_track(tuple(float(v) for v in t[1:5]))
                 if x is not None:
                     hits.append(x)

@@ -20,8 +20,162 @@ module sky130_ufsar_rh__inv_1 (
 );
     assign Y = (~A);
     specify
-        (A => Y) = (0.155, 0.088);  // slew 0.1225 ns, load 0.0095 pF
+        (A => Y) = (0.156, 0.088);  // slew 0.1225 ns, load 0.0095 pF
     endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module sky130_ufsar_rh__inv_2 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    output Y
+);
+    assign Y = (~A);
+    specify
+        (A => Y) = (0.139, 0.077);  // slew 0.1225 ns, load 0.0134 pF
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module sky130_ufsar_rh__inv_4 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    output Y
+);
+    assign Y = (~A);
+    specify
+        (A => Y) = (0.118, 0.065);  // slew 0.1225 ns, load 0.0190 pF
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module sky130_ufsar_rh__inv_8 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    output Y
+);
+    assign Y = (~A);
+    specify
+        (A => Y) = (0.109, 0.060);  // slew 0.1225 ns, load 0.0268 pF
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module sky130_ufsar_rh__buf_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    output X
+);
+    assign X = (A);
+    specify
+        (A => X) = (0.197, 0.166);  // slew 0.1225 ns, load 0.0095 pF
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module sky130_ufsar_rh__buf_2 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    output X
+);
+    assign X = (A);
+    specify
+        (A => X) = (0.165, 0.138);  // slew 0.1225 ns, load 0.0134 pF
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module sky130_ufsar_rh__buf_4 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    output X
+);
+    assign X = (A);
+    specify
+        (A => X) = (0.170, 0.154);  // slew 0.1225 ns, load 0.0190 pF
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module sky130_ufsar_rh__buf_8 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input A,
+    output X
+);
+    assign X = (A);
+    specify
+        (A => X) = (0.159, 0.148);  // slew 0.1225 ns, load 0.0268 pF
+    endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module sky130_ufsar_rh__tiehi_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    output HI
+);
+    assign HI = 1'b1;
+endmodule
+`endcelldefine
+
+`celldefine
+module sky130_ufsar_rh__tielo_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    output LO
+);
+    assign LO = 1'b0;
 endmodule
 `endcelldefine
 
@@ -32,7 +186,7 @@ module sky130_ufsar_rh__tap_1 (
     inout VGND
 `endif
 );
-    // physical only (tap/fill): no logic
+    // physical only (tap/fill/decap): no logic
 endmodule
 `endcelldefine
 
@@ -45,7 +199,7 @@ module sky130_ufsar_rh__fill_1 (
     inout VNB
 `endif
 );
-    // physical only (tap/fill): no logic
+    // physical only (tap/fill/decap): no logic
 endmodule
 `endcelldefine
 
@@ -58,6 +212,45 @@ module sky130_ufsar_rh__fill_2 (
     inout VNB
 `endif
 );
-    // physical only (tap/fill): no logic
+    // physical only (tap/fill/decap): no logic
+endmodule
+`endcelldefine
+
+`celldefine
+module sky130_ufsar_rh__fill_4 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB
+`endif
+);
+    // physical only (tap/fill/decap): no logic
+endmodule
+`endcelldefine
+
+`celldefine
+module sky130_ufsar_rh__fill_8 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB
+`endif
+);
+    // physical only (tap/fill/decap): no logic
+endmodule
+`endcelldefine
+
+`celldefine
+module sky130_ufsar_rh__decap_4 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB
+`endif
+);
+    // physical only (tap/fill/decap): no logic
 endmodule
 `endcelldefine
