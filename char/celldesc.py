@@ -54,6 +54,17 @@ def read_cells(path=None):
                     if kv.get(o) not in ("0", "1"):
                         raise SystemExit("cells.txt: %s: tie output %s must be 0 or 1" % (name, o))
                     d["func"][o] = kv[o]
+            elif d["class"] == "ff":
+                d["in"] = kv["in"].split(",")
+                d["out"] = kv["out"].split(",")
+                d["clock"] = kv["clock"]
+                d["next_state"] = kv["next_state"]
+                if d["clock"] not in d["in"] or d["next_state"] not in d["in"]:
+                    raise SystemExit("cells.txt: %s: clock and next_state must be inputs" % name)
+                for o in d["out"]:
+                    d["func"][o] = kv[o]
+                    if kv[o] not in ("IQ", "IQN"):
+                        raise SystemExit("cells.txt: %s: output %s must be IQ or IQN" % (name, o))
             elif d["class"] != "physical":
                 raise SystemExit("cells.txt: %s: unknown class %s" % (name, d["class"]))
             cells[name] = d

@@ -229,6 +229,9 @@ def main():
             L += comb_cell(name, d, w * h, ch)
         elif d["class"] == "tie":
             L += tie_cell(name, d, w * h, vdd)
+        elif d["class"] == "ff":
+            # no view until its sequential arcs are characterised (tests/unmet.tsv)
+            L += ["    /* %s: flip-flop, not characterised yet (tests/unmet.tsv) */" % name, ""]
         else:
             L += phys_cell(name, w * h, vdd, d["pg"])
     L.append("}")

@@ -79,6 +79,12 @@ def main():
         elif d["class"] == "tie":
             for o in d["out"]:
                 L.append("    assign %s = 1'b%s;" % (o, d["func"][o]))
+        elif d["class"] == "ff":
+            L += ["    reg IQ;", "    initial IQ = 1'bx;",
+                  "    always @(posedge %s) IQ <= %s;" % (d["clock"], d["next_state"])]
+            for o in d["out"]:
+                L.append("    assign %s = %s;" % (o, "IQ" if d["func"][o] == "IQ" else "!IQ"))
+            L.append("    // no specify block yet: the Liberty has no arcs of this cell")
         else:
             L.append("    // physical only (tap/fill/decap): no logic")
         L += ["endmodule", "`endcelldefine", ""]

@@ -8,6 +8,26 @@
 `timescale 1ns / 1ps
 
 `celldefine
+module sky130_ufsar_rh__bcdmr_1 (
+`ifdef USE_POWER_PINS
+    inout VPWR,
+    inout VGND,
+    inout VPB,
+    inout VNB,
+`endif
+    input D,
+    input CLK,
+    output Q
+);
+    reg IQ;
+    initial IQ = 1'bx;
+    always @(posedge CLK) IQ <= D;
+    assign Q = IQ;
+    // no specify block yet: the Liberty has no arcs of this cell
+endmodule
+`endcelldefine
+
+`celldefine
 module sky130_ufsar_rh__inv_1 (
 `ifdef USE_POWER_PINS
     inout VPWR,

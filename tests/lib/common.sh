@@ -18,12 +18,15 @@ step() { # NAME LOG CMD...: run CMD (output to LOG, or here if LOG is -), print 
   printf 'step %s: %.1fs\n' "$n" "$(echo "$(date +%s.%N) - $t0" | bc)"
   return $rc
 }
-# damage_lvs KIND RUNDIR: the damaged inverter of tests/cases/damage/KIND.sed must fail LVS
+# damage_lvs KIND RUNDIR: the damaged cell of tests/cases/damage/KIND.sed (its first line
+# names the cell) must fail LVS against the cell's xschem schematic
 damage_lvs() {
-  local lay=$B/damage/$1/sky130_ufsar_rh__inv_1.spice
+  local c; c=$(sed -n '1s/^# cell: *//p' "tests/cases/damage/$1.sed")
+  [ -n "$c" ] || fail "tests/cases/damage/$1.sed names no cell"
+  local lay=$B/damage/$1/sky130_ufsar_rh__$c.spice
   [ -f "$lay" ] || fail "no damaged copy $lay (make views builds it)"
-  if bash scripts/lvs.sh "$lay" sky130_ufsar_rh__inv_1 "$B/inv_1/schematic.spice" sky130_ufsar_rh__inv_1 "$2"; then
-    fail "LVS matched a damaged inverter ($1)"
+  if bash scripts/lvs.sh "$lay" sky130_ufsar_rh__$c "$B/$c/schematic.spice" sky130_ufsar_rh__$c "$2"; then
+    fail "LVS matched a damaged $c ($1)"
   fi
   echo "LVS caught the damage: $(grep 'Final result' "$2/lvs.out" | head -1)"
 }

@@ -1,0 +1,213 @@
+# sky130_ufsar_rh__bcdmr_1: BCDMR radiation-hardened D flip-flop (Q = D at CLK rise),
+# schematic cells/bcdmr_1/bcdmr_1.sch (64 devices). Blocks from pcells/ff.tcl:
+#   lower half (NMOS lower band, PMOS below VPWR): latch tiles ML0 ML1 SL0 SL1, the
+#     clock inverters CK1/CK2 and the output inverter QB; the C-element pair blocks CM
+#     (CM0 CM1) and CS (CS0 CS1): their single-finger 1.5 um PMOS do not fit in the
+#     upper half of the N-well (0.94 um) and span it across the rail (1.83..3.33), their
+#     NMOS sit in the upper band;
+#   upper half (PMOS above VPWR, NMOS upper band): keepers KM (over ML1/SL0) and KS
+#     (over SL1), the D inverter DI (over ML0).
+# Lower band order ML0 | CM | CK | ML1 | SL0 | CS | SL1 | QB; ML1, SL0, SL1 mirrored so
+# that SL0's and SL1's d columns (nets km0, km1: component KM of the SEU pairs) face away
+# from ML1. NMOS distances (scripts/critical_distance.tcl, by net): ML0-ML1 4.46,
+# SL0-SL1 3.64, ML1-KM 3.21, ML0-KM 3.59, SL0-KS 3.68, SL1-KS 3.58 um; every latch NMOS
+# (top 0.72) is 3.58 um below the upper band (bottom 4.30).
+# Clocks on two met2 lines (y 0.55 cn, 1.00 cp); the other inter-block nets on met2 and
+# on met1 above the VPWR rail; pins D, CLK, Q on met1 with their met2 track free upward.
+set ::ufsar::lefclass CORE
+set W [::ufsar::frame_draw 19.78]
+set F ::ufsar::ff
+namespace eval ::bc {}
+
+# ---------------------------------------------------------------- blocks
+set ycn 0.55; set ycp 1.00
+set ML0 [${F}::latch 0.445 0 {na m0a nb m0b x m0x y m0y} $ycn $ycp]
+set CM  [${F}::celem 3.14 0 {km0 c0p c0n c1p c1n km1}]
+# CK1/CK2 (lower stage): cn [CLK] rail [cn] cp; rail column 0.59 wide, licon at its left
+set CK  [${F}::chain 5.60 0 {{c 0.285 0.06} {g 0.15} {c 0.59 0.055} {g 0.15} {c 0.285 0.055}} \
+    0.42 0.30 0.64 1.83 {0.34 0.68} {1.87 2.43}]
+set ML1 [${F}::latch 7.33 1 {na m1a nb m1b x m1x y m1y} $ycn $ycp]
+set SL0 [${F}::latch 10.39 1 {na s0a nb s0b x s0x y s0y} $ycp $ycn]
+set CS  [${F}::celem 13.215 0 {ks0 d0p d0n d1p d1n ks1}]
+set SL1 [${F}::latch 16.015 1 {na s1a nb s1b x s1x y s1y} $ycp $ycn]
+# QB: Q [ks1] rail, NMOS 0.65 (lower band), PMOS 1.0 (1.83..2.83)
+set QB  [${F}::chain 18.92 0 {{c 0.285 0.06} {g 0.15} {c 0.285 0.055}} 0.65 0.30 1.00 1.83 {0.34 0.91} {1.87 2.79}]
+# upper stages: DI rail [D] db (PMOS .64 at 3.02..3.66, NMOS .42 at 4.30..4.72)
+set DI  [${F}::chain 1.90 0 {{c 0.285 0.06} {g 0.15} {c 0.285 0.055}} 0.42 4.30 0.64 3.02 {4.34 4.68} {3.06 3.62}]
+# keepers: KM a=km0 b=km1, KS a=ks0 b=ks1 (gA = a, k4 = a, k0 = b)
+set KM  [${F}::keeper 9.60 0 4.325]
+set KS  [${F}::keeper 15.70 0 4.325]
+
+proc ::bc::d {d k} { dict get $d $k }
+# li segment without end extension (vertical or horizontal, 0.17 wide)
+proc ::bc::li {x0 y0 x1 y1} {
+    if {$x0 == $x1} { ::ufsar::ff::gr locali [expr {$x0 - 0.085}] $y0 [expr {$x0 + 0.085}] $y1 } \
+    else { ::ufsar::ff::gr locali $x0 [expr {$y0 - 0.085}] $x1 [expr {$y0 + 0.085}] }
+}
+proc ::bc::m1 {args} { ::ufsar::ff::m1 {*}$args }
+proc ::bc::m2 {args} { ::ufsar::ff::m2 {*}$args }
+proc ::bc::mc {x y {dir h}} { ::ufsar::ff::gmc $x $y $dir }
+proc ::bc::v1 {x y} { ::ufsar::ff::gv1 $x $y }
+proc ::bc::st {x y} { ::ufsar::ff::gstack $x $y }
+proc ::bc::lab {n layer x y} { ::ufsar::label $n $layer [expr {$x - 0.04}] [expr {$y - 0.04}] [expr {$x + 0.04}] [expr {$y + 0.04}] }
+
+# ---------------------------------------------------------------- stages
+set H [::ufsar::t cell_h]
+# CK: columns cn (0), rail (1), cp (2); gates CLK (0), cn (1)
+lassign [::bc::d $CK cols] ckn ckr ckp
+lassign [::bc::d $CK gates] ckg1 ckg2
+::bc::li $ckr 0.0 $ckr 0.76
+# rail PMOS contact to VPWR through an mcon and a met1 stub (its li stays below the
+# CLK contact above the PMOS)
+::bc::mc $ckr 2.30
+::ufsar::ff::gr metal1 [expr {$ckr - 0.145}] 2.185 [expr {$ckr + 0.145}] 2.48
+foreach c [list $ckn $ckp] { ::bc::li $c 0.26 $c 2.51 }
+# CLK: gate 0 poly up above the PMOS to a contact under the rail, li up to the CLK pin
+# above the rail (its met2 track is free from there to the cell top)
+set xclk $ckg1
+::ufsar::ff::gr poly [expr {$ckg1 - 0.075}] 2.55 [expr {$ckg1 + 0.075}] 2.70
+::ufsar::ff::gpcon $xclk 2.805 h h
+::bc::li $xclk 2.72 $xclk 3.36
+# cn gate contact jogged left into the rail column; li down to the cn line
+set xcng [expr {$ckg2 - 0.13}]
+::ufsar::ff::gpcon $xcng 1.165 v v
+::ufsar::ff::gr poly $xcng 1.0 [expr {$ckg2 + 0.075}] 1.33
+::bc::li $xcng 0.435 $xcng 1.33
+::bc::st $xcng $ycn
+::bc::st $ckn $ycn
+::bc::st $ckp $ycp
+::bc::lab cn locali $ckn 1.4
+::bc::lab cp locali $ckp 1.4
+
+# QB: columns rail (0), Q (1); gate ks1
+lassign [::bc::d $QB cols] qbq qbr
+set qbg [::bc::d $QB gates]
+::bc::li $qbr 0.0 $qbr 0.99
+::bc::li $qbr 1.79 $qbr 2.87
+::bc::mc $qbr 2.72 v
+::bc::li $qbq 0.26 $qbq 2.87
+set xqg [expr {$qbg + 0.215}]
+::ufsar::ff::gpcon $xqg 1.495 h h
+::ufsar::ff::gr poly [expr {$qbg - 0.075}] 1.36 $xqg 1.63
+
+# DI: columns rail (0), db (1); gate D, contact jogged left over the rail column
+lassign [::bc::d $DI cols] dir dib
+set dig [::bc::d $DI gates]
+::bc::li $dir 4.26 $dir $H
+::bc::li $dir 2.635 $dir 3.70
+::bc::mc $dir 2.72 v
+::bc::li $dib 2.98 $dib 4.76
+set xdg [expr {$dig - 0.215}]
+::ufsar::ff::gpcon $xdg 4.00 h h
+::ufsar::ff::gr poly $xdg 3.865 [expr {$dig + 0.075}] 4.135
+::bc::lab db locali $dib 4.5
+
+# ---------------------------------------------------------------- clocks
+::bc::m2 [::bc::d $ML0 ch] $ycn [::bc::d $SL1 c2] $ycn
+::bc::m2 [::bc::d $ML0 c2] $ycp [::bc::d $SL1 ch] $ycp
+
+# ---------------------------------------------------------------- D, db
+# D on li only (its top layer stays met1): ML0 d column -> li left into ML0's channel
+# (free above the gtn contact) -> up across the rail -> right to the DI gate contact
+set xd [::bc::d $ML0 c0]; set xch [::bc::d $ML0 ch]
+::ufsar::ff::gr locali [expr {$xch - 0.085}] 1.815 $xd 1.985
+::ufsar::ff::gr locali [expr {$xch - 0.085}] 1.815 [expr {$xch + 0.085}] 4.085
+::ufsar::ff::gr locali [expr {$xch - 0.085}] 3.915 $xdg 4.085
+::bc::mc $xd 1.90
+::ufsar::track_pin D [expr {$xd - 0.16}] 1.77 [expr {$xd + 0.16}] 2.03 input 0.07 [expr {$W - 0.07}]
+# db: DI column -> met1 above the rail -> ML1 d column
+set xdb1 [::bc::d $ML1 c0]
+::bc::mc $dib 3.60
+::bc::m1 $dib 3.60 $xdb1 3.60
+::bc::v1 $xdb1 3.60
+::bc::m2 $xdb1 3.60 $xdb1 2.20
+::bc::st $xdb1 2.20
+
+# ---------------------------------------------------------------- CM inputs
+# m0a: ML0 na (met1 na lane) -> CM gb (upper contact)
+::bc::v1 1.75 1.50
+::bc::m2 1.75 1.50 1.75 3.20 [::bc::d $CM gb] 3.20 [::bc::d $CM gb] 4.00
+::bc::st [::bc::d $CM gb] 4.00
+# m0b: ML0 nb (c4) -> CM gc (upper)
+set x [::bc::d $ML0 c4]
+::bc::st $x 1.90
+::bc::m2 $x 1.90 $x 2.35 [::bc::d $CM gc] 2.35 [::bc::d $CM gc] 4.00
+::bc::st [::bc::d $CM gc] 4.00
+# m1b: ML1 nb (c4) -> CM ga (lower)
+set x [::bc::d $ML1 c4]
+::bc::st $x 1.85
+::bc::li [::bc::d $CM ga] 1.0 [::bc::d $CM ga] 1.565
+::bc::m2 $x 1.85 [::bc::d $CM ga] 1.85 [::bc::d $CM ga] 1.45
+::bc::st [::bc::d $CM ga] 1.45
+# m1a: ML1 na (met1 lane) -> CM gd (lower)
+set x [expr {[::bc::d $ML1 c1] - 0.98}]
+::bc::v1 $x 1.50
+::bc::li [::bc::d $CM gd] 1.0 [::bc::d $CM gd] 1.565
+::bc::m2 $x 1.50 [::bc::d $CM gd] 1.50 [::bc::d $CM gd] 1.45
+::bc::st [::bc::d $CM gd] 1.45
+
+# ---------------------------------------------------------------- km0, km1
+# km0: CM out0 -> KM k4 (a) on met1 at 4.65, -> SL0 d (c0) on met2
+set xe0 [::bc::d $CM e0]; set xs0d [::bc::d $SL0 c0]
+::bc::mc $xe0 4.65
+::bc::mc [::bc::d $KM k4] 4.65
+# SL0's d column is joined on li through SL0's channel (free above its gtn contact):
+# bridge at y 1.50, climb, jog left above the latch's PMOS contact level, mcon, met1 up
+set xch0 [::bc::d $SL0 ch]; set xkj [expr {$xch0 - 0.26}]
+::ufsar::ff::gr locali $xs0d 1.415 $xch0 1.585
+::ufsar::ff::gr locali [expr {$xch0 - 0.085}] 1.415 [expr {$xch0 + 0.085}] 2.995
+::ufsar::ff::gr locali [expr {$xkj - 0.085}] 2.825 [expr {$xch0 + 0.085}] 2.995
+::ufsar::ff::gr locali [expr {$xkj - 0.085}] 2.825 [expr {$xkj + 0.085}] 3.535
+::bc::mc $xkj 3.45 v
+::ufsar::ff::gr metal1 [expr {$xkj - 0.115}] 3.305 [expr {$xkj + 0.115}] 4.72
+::bc::m1 $xe0 4.65 $xkj 4.65
+::bc::lab km0 locali $xe0 3.0
+# km1: CM out1 -> KM k0 (b) on the keeper's met1 line (4.325), -> SL1 d (c0) on met2
+set xe4 [::bc::d $CM e4]; set xs1d [::bc::d $SL1 c0]
+::bc::mc $xe4 4.325
+::bc::m1 $xe4 4.325 [::bc::d $KM k0] 4.325
+set x 8.00
+::bc::v1 $x 4.31
+::bc::m2 $x 4.31 $x 5.05 $xs1d 5.05 $xs1d 1.90
+::bc::st $xs1d 1.90
+::bc::lab km1 locali $xe4 3.0
+
+# ---------------------------------------------------------------- CS inputs
+# s0a: SL0 na -> CS gb (upper); s0b: SL0 nb (c4) -> CS gc (upper)
+set x [expr {[::bc::d $SL0 c1] - 0.98}]
+::bc::v1 $x 1.50
+::bc::m2 $x 1.50 $x 3.20 [::bc::d $CS gb] 3.20 [::bc::d $CS gb] 4.00
+::bc::st [::bc::d $CS gb] 4.00
+set x [::bc::d $SL0 c4]
+::bc::st $x 1.90
+::bc::m2 $x 1.90 $x 4.45 [::bc::d $CS gc] 4.45 [::bc::d $CS gc] 4.00
+::bc::st [::bc::d $CS gc] 4.00
+# s1b: SL1 nb (c4) -> CS ga (lower); s1a: SL1 na -> CS gd (lower)
+set x [::bc::d $SL1 c4]
+::bc::st $x 1.85
+::bc::li [::bc::d $CS ga] 1.0 [::bc::d $CS ga] 1.565
+::bc::m2 $x 1.85 [::bc::d $CS ga] 1.85 [::bc::d $CS ga] 1.45
+::bc::st [::bc::d $CS ga] 1.45
+set x [expr {[::bc::d $SL1 c1] - 0.98}]
+::bc::v1 $x 1.50
+::bc::li [::bc::d $CS gd] 1.0 [::bc::d $CS gd] 1.565
+::bc::m2 $x 1.50 [::bc::d $CS gd] 1.50 [::bc::d $CS gd] 1.45
+::bc::st [::bc::d $CS gd] 1.45
+
+# ---------------------------------------------------------------- ks0, ks1, Q
+set xc0 [::bc::d $CS e0]; set xc4 [::bc::d $CS e4]
+::bc::mc $xc0 4.65
+::bc::mc [::bc::d $KS k4] 4.65
+::bc::m1 $xc0 4.65 [::bc::d $KS k4] 4.65
+::bc::lab ks0 locali $xc0 3.0
+::bc::mc $xc4 4.325
+::bc::m1 $xc4 4.325 $xqg 4.325
+::bc::v1 $xqg 4.325
+::bc::m2 $xqg 4.325 $xqg 1.495
+::bc::st $xqg 1.495
+::bc::lab ks1 locali $xc4 3.0
+::bc::mc $qbq 2.19
+::ufsar::track_pin Q [expr {$qbq - 0.145}] 2.045 [expr {$qbq + 0.145}] 2.335 output 0.07 [expr {$W - 0.07}]
+# CLK pin above the rail on the CLK contact's li
+::bc::mc $xclk 3.23
+::ufsar::track_pin CLK [expr {$xclk - 0.145}] 3.10 [expr {$xclk + 0.145}] 3.36 input 0.07 [expr {$W - 0.07}]

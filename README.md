@@ -2,7 +2,8 @@
 
 A small SKY130 standard-cell library of radiation-hardened retention sequentials and
 power-gating cells, on its own 16-track template (5.44 µm high, 0.46 µm site, met1 rails:
-docs/template.md). This first stage carries the row cells through every sign-off step.
+docs/template.md). It has the row cells and the BCDMR flip-flop `bcdmr_1`
+(cells/bcdmr_1/README.md).
 
 ```
 make          # builds every view of every cell into build/ and installs lef/ lib/ verilog/
@@ -17,16 +18,16 @@ iverilog, yosys, openroad/sta, ORFS in `FLOW_HOME`, and the sky130A kit in `PDK_
 | folder | what |
 |---|---|
 | tech/ | the template and rules as one Tcl dict (template.tcl), the SITE (site.tlef) |
-| pcells/ | Magic Tcl PCells: nfet/pfet/pfet_hvt (mos.tcl), ptap/ntap (tap.tcl), ptap/ntap guard rings (ring.tcl), mcon/polycon/via stacks li1..met3 (via.tcl), the three-band drive stage and the inverters/buffers drawn from it (stage.tcl), tie and decap cells (tie.tcl), the row frame (frame.tcl) |
-| cells/<cell>/ | the cell's layout Tcl and its xschem schematic, side by side |
+| pcells/ | Magic Tcl PCells: the flip-flop blocks (ff.tcl: latch, C-element pair, keeper, stages), nfet/pfet/pfet_hvt (mos.tcl), ptap/ntap (tap.tcl), ptap/ntap guard rings (ring.tcl), mcon/polycon/via stacks li1..met3 (via.tcl), the three-band drive stage and the inverters/buffers drawn from it (stage.tcl), tie and decap cells (tie.tcl), the row frame (frame.tcl) |
+| cells/<cell>/ | the cell's layout Tcl and its xschem schematic, side by side; bcdmr_1 also its components, critical pairs (tests/37), distance report (tests/15) and SEU report (tests/36) |
 | char/ | ngspice characterisation, Liberty and Verilog writers (methods: char/README.md) |
 | lef/ lib/ verilog/ | committed views, written by `make`, never by hand |
 | platform/ | ORFS platform for the SITE |
 | block/ | a routed test block |
-| scripts/ | build and sign-off helpers (Magic, netgen, KLayout) |
-| tests/ | numbered tests (0x kit and PCells, 1x cell DRC/LVS, 2x views, 3x simulation, 4x block, 5x uniqueness); tests/cases/ our inputs, tests/unmet.tsv figures not yet met |
+| scripts/ | build and sign-off helpers (Magic, netgen, KLayout); critical_distance.tcl (Magic: NMOS distance between critical components) |
+| tests/ | numbered tests (0x kit and PCells, 1x cell DRC/LVS/distance, 2x views, 3x simulation (35-38 the flip-flop: logic, SEU, critical pairs, energy), 4x block, 5x uniqueness); tests/cases/ our inputs (seu.txt: the strike spec), tests/unmet.tsv figures not yet met |
 
-Cells (`sky130_ufsar_rh__` + name): `inv_1`, `inv_2`, `inv_4`, `inv_8`, `buf_1`, `buf_2`,
+Cells (`sky130_ufsar_rh__` + name): `bcdmr_1` (flip-flop; no Liberty view yet), `inv_1`, `inv_2`, `inv_4`, `inv_8`, `buf_1`, `buf_2`,
 `buf_4`, `buf_8`, `tiehi_1`, `tielo_1`, `tap_1`, `fill_1`, `fill_2`, `fill_4`, `fill_8`,
 `decap_4`. How the drives use the template's two NMOS bands: docs/template.md.
 Corners: `tt_025C_1v80`, `ss_n40C_1v60`.

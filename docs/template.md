@@ -85,3 +85,27 @@ Area against the kit (both heights counted): inv_1, inv_2, buf_1, buf_2 are 2 ×
 Tie cells (`tiehi_1`, `tielo_1`, pcells/tie.tcl, 4 sites) drive their output from a
 transistor's drain (a cross-coupled NMOS/PMOS pair), never from a rail. `decap_4` is an
 L = 1 NMOS with its gate on VPWR and an L = 1 PMOS with its gate on VGND.
+
+## Flip-flops: the two NMOS bands keep critical components apart
+
+`bcdmr_1` (cells/bcdmr_1/, blocks in pcells/ff.tcl) uses the height as follows.
+
+- The four latches (ML0, ML1, SL0, SL1) sit in the lower half. Their NMOS are in the
+  lower P-well band, with tops at y = 0.72. Their PMOS are below the VPWR rail.
+- The C-elements and keepers sit in the upper half. Their NMOS are in the upper P-well
+  band, with bottoms at y = 4.30.
+- So every latch NMOS is 3.58 µm below every C-element or keeper NMOS.
+- A C-element's 1.5 µm PMOS is one finger. It does not fit in the upper half of the
+  N-well (0.94 µm), so it spans the N-well across the rail (y 1.83–3.33). A C-element
+  pair therefore takes a column of its own, 2.19 µm wide.
+
+The lower band runs ML0 | CM | CK | ML1 | SL0 | CS | SL1 | QB. The latches of a pair
+sit on either side of their C-element column.
+
+A slave latch's input column is on the keeper net (km0 or km1), so its diffusion
+belongs to the master keeper KM. SL0 and SL1 are therefore mirrored, which turns that
+column away from ML1.
+
+The distances are measured from the layout by scripts/critical_distance.tcl. The
+committed results are in cells/bcdmr_1/critical_distance.txt, and tests/15 checks them.
+The clocks run on two met2 lines across the lower half.
