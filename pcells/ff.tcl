@@ -1,6 +1,7 @@
 # Flip-flop building blocks (sky130_ufsar_rh__bcdmr_1): a placement frame with an x
 # offset and an optional left-right mirror, small drawing helpers (contacts, pads, via1,
 # li/met1/met2 paths), the latch tile (latch), the C-element pair block (celem), the
+# slave latch tile with a clocked-inverter input (slatch), the
 # L = 1 keeper (keeper) and a generic aligned NMOS/PMOS chain for small stages (chain).
 # Pure procs: nothing is drawn when this file is sourced, so tclsh (tests/02) can
 # source it too. Coordinates in microns.
@@ -152,6 +153,96 @@ proc ::ufsar::ff::latch {ox mir nets ych yc2} {
     return $res
 }
 
+# ---- the slave latch tile with a clocked-inverter input:
+#   slatch(k, na, nb, w, z, x, y, gtn, gtp); the input node k drives gates only
+#   NMOS (lower band): VGND [k] w [gtn] na [gtp] x [nb] VGND [na] nb
+#   PMOS (below VPWR):  VPWR [k] z [gtp] na [gtn] y [nb] VPWR [na(.64)] nb
+# columns r0 (rail), w/z (uncontacted), c1..c4 as in the latch tile, shifted by 0.55;
+# no channel: the gtn contact (g1, poly pad into the w column, licon centre u 0.785) sits
+# in the gap at the port y ych with its li -> met2 stack there; g0 (k) is one poly line
+# from the NMOS to a contact above the PMOS (y 2.65) whose li climbs to y ktop (above the
+# VPWR rail, joined by the caller). gtp as in the latch tile (c2 strip, port at yc2).
+set ::ufsar::ff::st [dict create tw 2.975 r0 0.06 g0 0.285 gn 0.785 g1 0.835 c1 1.04 \
+    c2 1.38 g2 1.265 c3 2.18 g3 1.84 g4 2.54 c4 2.745 yk 2.65]
+proc ::ufsar::ff::st {k} { dict get $::ufsar::ff::st $k }
+proc ::ufsar::ff::slatch {ox mir nets ych yc2 ktop} {
+    set tw [::ufsar::ff::st tw]
+    ::ufsar::ff::frame $ox $tw $mir
+    set R ::ufsar::ff::R
+    set ny0 0.30; set ny1 0.72; set py0 1.83; set py1 2.25; set pyw 2.47
+    set s 0.55
+    # diffusion
+    $R ndiff 0 $ny0 $tw $ny1
+    $R pdiff 0 $py0 [expr {1.99 + $s}] $py1
+    $R pdiff [expr {1.515 + $s}] $py0 $tw $pyw
+    # g0 (k): continuous, contact above the PMOS
+    set yk [::ufsar::ff::st yk]
+    ::ufsar::ff::gate nfet 0.285 0.435 0.17 $yk $ny0 $ny1
+    $R pfethvt 0.285 $py0 0.435 $py1
+    ::ufsar::ff::pcon 0.36 $yk v v
+    $R locali 0.275 [expr {$yk - 0.165}] 0.445 $ktop
+    # g1: NMOS gtn up to the jog; PMOS gtp from its end cap up to its contact
+    ::ufsar::ff::gate nfet [expr {0.285 + $s}] [expr {0.435 + $s}] 0.17 1.49 $ny0 $ny1
+    ::ufsar::ff::gate pfethvt [expr {0.285 + $s}] [expr {0.435 + $s}] 1.70 2.45 $py0 $py1
+    # g2: NMOS gtp up to its c2 pad; PMOS gtn from the jog up
+    ::ufsar::ff::gate nfet [expr {0.715 + $s}] [expr {0.865 + $s}] 0.17 1.13 $ny0 $ny1
+    ::ufsar::ff::gate pfethvt [expr {0.715 + $s}] [expr {0.865 + $s}] 1.34 2.38 $py0 $py1
+    # g3 (nb), g4 (na): continuous
+    ::ufsar::ff::gate nfet [expr {1.29 + $s}] [expr {1.44 + $s}] 0.17 2.38 $ny0 $ny1
+    $R pfethvt [expr {1.29 + $s}] $py0 [expr {1.44 + $s}] $py1
+    ::ufsar::ff::gate nfet [expr {1.99 + $s}] [expr {2.14 + $s}] 0.17 2.60 $ny0 $ny1
+    $R pfethvt [expr {1.99 + $s}] $py0 [expr {2.14 + $s}] $pyw
+    # gtn jog (g1 NMOS -> g2 PMOS) and its contact in the w column, li -> met2 at ych
+    $R poly [expr {0.285 + $s}] 1.34 [expr {0.865 + $s}] 1.49
+    set gn [::ufsar::ff::st gn]
+    ::ufsar::ff::pcon $gn $ych v v
+    ::ufsar::ff::mc $gn $ych h
+    ::ufsar::ff::v1 $gn $ych
+    # gtp: c2 pad + strip + g1 PMOS contact above the PMOS
+    ::ufsar::ff::pcon [expr {0.915 + $s}] 0.995 h v
+    $R locali [expr {0.83 + $s}] [expr {min(0.83, $yc2 - 0.115)}] [expr {1.00 + $s}] 2.655
+    ::ufsar::ff::pcon [expr {0.36 + $s}] 2.57 v h
+    $R locali [expr {0.195 + $s}] 2.485 [expr {1.00 + $s}] 2.655
+    ::ufsar::ff::mc [expr {0.915 + $s}] $yc2 h
+    ::ufsar::ff::v1 [expr {0.915 + $s}] $yc2
+    # diffusion contacts: r0 (rails), c1 (na), c3 (rails), c4 (nb)
+    foreach c [list 0.06 [expr {0.49 + $s}] [expr {1.63 + $s}] [expr {2.195 + $s}]] {
+        ::ufsar::ff::dcon ndc $c 0.34 0.68
+        ::ufsar::ff::dcon pdc $c 1.87 2.21
+    }
+    # li verticals na (c1), nb (c4)
+    foreach c [list [expr {0.49 + $s}] [expr {2.195 + $s}]] { $R locali $c 0.26 [expr {$c + 0.17}] 2.29 }
+    # rails: VGND (N r0, c3) down to the li rail; VPWR (P r0, c3) mcon + met1 stub to the rail
+    foreach c [list 0.06 [expr {1.63 + $s}]] {
+        $R locali $c 0.0 [expr {$c + 0.17}] 0.76
+        ::ufsar::ff::mc [expr {$c + 0.085}] 2.205 h
+        $R metal1 [expr {$c + 0.085 - 0.145}] 2.09 [expr {$c + 0.085 + 0.145}] 2.48
+    }
+    # nb: g3 contact in c3, li to c4
+    ::ufsar::ff::pcon [expr {1.455 + $s}] 1.015 h h
+    $R locali [expr {1.29 + $s}] 0.93 [expr {2.365 + $s}] 1.10
+    # na: g4 contact in c3 at the na lane, met1 to c1
+    ::ufsar::ff::pcon [expr {1.86 + $s}] 1.50 h h
+    ::ufsar::ff::mc [expr {1.86 + $s}] 1.50 h
+    ::ufsar::ff::mc [expr {0.575 + $s}] 1.50 h
+    $R metal1 [expr {0.43 + $s}] 1.43 [expr {2.005 + $s}] 1.57
+    # labels: w (NMOS w column), z (PMOS z column), x (NMOS c2), y (PMOS c2)
+    foreach k {na nb w z x y} { if {![dict exists $nets $k]} { error "ff slatch: net $k missing" } }
+    ::ufsar::ff::lab [dict get $nets w] ndiff 0.50 0.40 0.77 0.62
+    ::ufsar::ff::lab [dict get $nets z] pdiff 0.50 1.90 0.77 2.18
+    ::ufsar::ff::lab [dict get $nets x] ndiff [expr {0.95 + $s}] 0.40 [expr {1.20 + $s}] 0.62
+    ::ufsar::ff::lab [dict get $nets y] pdiff [expr {1.06 + $s}] 1.90 [expr {1.24 + $s}] 2.18
+    ::ufsar::ff::lab [dict get $nets na] locali [expr {0.49 + $s}] 0.30 [expr {0.66 + $s}] 0.70
+    ::ufsar::ff::lab [dict get $nets nb] locali [expr {2.195 + $s}] 0.30 [expr {2.365 + $s}] 0.70
+    set res [dict create]
+    foreach k {r0 c1 c2 c3 c4} { dict set res $k [::ufsar::ff::X [expr {[::ufsar::ff::st $k] + 0.085}]] }
+    dict set res gn [::ufsar::ff::X $gn]
+    dict set res k [::ufsar::ff::X 0.36]
+    dict set res x0 [::ufsar::ff::X 0]
+    dict set res x1 [::ufsar::ff::X $tw]
+    return $res
+}
+
 # ---- C-element pair block: two C-elements sharing their rail column
 #   PMOS (1.83..3.33, W 1.5): o0 [b0] xp0 [a0] VPWR [a1] xp1 [b1] o1
 #   NMOS (4.30..5.14, W .84): o0 [b0] xn0 [a0] VGND [a1] xn1 [b1] o1
@@ -205,7 +296,9 @@ proc ::ufsar::ff::celem {ox mir labels} {
 # (3.24..3.66), NMOS in the upper band (4.30..4.72), gates continuous:
 #   k0 b | gA a | k2 rail | gB b | k4 a     (inverter a -> b at gA, b -> a at gB)
 # gate contacts in the upper gap (y 4.00); gA joined to k4 on met1 at y 4.00, gB to k0
-# on met1 at y ykb. The rail PMOS column goes down to the VPWR rail on li at u 1.425.
+# on met1 at y ykb. The rail PMOS column goes down to the VPWR rail on li at u 1.425
+# (vp li), on li ending 0.17 above y 2.655 with its mcon at y 2.91 (vp hi: free of a
+# latch's li above its PMOS, so the keeper may sit anywhere over a latch), or on met1 (m1).
 proc ::ufsar::ff::keeper {ox mir ykb {vp li}} {
     set tw 2.85
     ::ufsar::ff::frame $ox $tw $mir
@@ -228,6 +321,10 @@ proc ::ufsar::ff::keeper {ox mir ykb {vp li}} {
     if {$vp eq "li"} {
         $R locali 1.34 2.635 1.51 3.70
         ::ufsar::ff::mc 1.425 2.72 v
+    } elseif {$vp eq "hi"} {
+        # li kept >= 0.17 above y 2.655 (a latch's li over its PMOS may lie below)
+        $R locali 1.34 2.825 1.51 3.70
+        ::ufsar::ff::mc 1.425 2.91 v
     } else {
         ::ufsar::ff::mc 1.425 3.45 v
         $R metal1 1.31 2.90 1.54 3.595

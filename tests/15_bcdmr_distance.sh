@@ -5,8 +5,8 @@
 # equal the committed cells/bcdmr_1/critical_distance.txt.
 # Just past the gate: synthetic reports at 3.000 (pass) and 2.995 (fail, for Q=0 and for
 # Q=1); damaged copies of the layout (tests/cases/damage/, built by make views):
-#   bcdmr_dist5nm    SL0 moved so that the closest pair comes 2.995 um apart: must fail
-#   bcdmr_latchnear  SL0 unmirrored, the keeper node km0 beside ML1: must fail
+#   bcdmr_dist5nm    the master keeper KM moved to 2.995 um from the slave group KS: must fail
+#   bcdmr_keepernear KM moved beside KS: must fail
 source tests/lib/common.sh
 RUN=$(mkdir -p "$1" && cd "$1" && pwd)
 FLOOR=3.0
@@ -55,19 +55,20 @@ if ! gate "$RUN/report.txt"; then
   echo "below the floor: min $min um, a row of tests/unmet.tsv"
 fi
 
-# 2. damaged copies: each must fail the gate on the pair it damages (ML1-KM), which the
+# 2. damaged copies: each must fail the gate on the pair it damages (KM-KS), which the
 #    cell itself passes
-gate "$RUN/report.txt" ML1 KM || fail "the undamaged cell fails ML1-KM: the damages prove nothing"
-for k in bcdmr_dist5nm:2.995 bcdmr_latchnear:short; do
+P1=KM; P2=KS
+gate "$RUN/report.txt" $P1 $P2 || fail "the undamaged cell fails $P1-$P2: the damages prove nothing"
+for k in bcdmr_dist5nm:2.995 bcdmr_keepernear:short; do
   d=${k%%:*}; want=${k#*:}
   [ -f "$B/damage/$d/$CELL.mag" ] || fail "no damaged copy $B/damage/$d (make views)"
   measure "$B/damage/$d" "$d"
-  gate "$RUN/$d.txt" ML1 KM && fail "damaged copy $d passed the distance gate of ML1-KM"
-  # the damaged pair is ML1-KM: exactly 2.995, or below the floor
-  awk -v w=$want -v f=$FLOOR '$1 ~ /^Q[01]$/ && $2 == "ML1" && $3 == "KM" {
+  gate "$RUN/$d.txt" $P1 $P2 && fail "damaged copy $d passed the distance gate of $P1-$P2"
+  # the damaged pair: exactly 2.995, or below the floor
+  awk -v w=$want -v f=$FLOOR -v a=$P1 -v b=$P2 '$1 ~ /^Q[01]$/ && $2 == a && $3 == b {
       if (w == "short" ? $4 + 0 < f - 1e-9 : $4 == w) ok = 1 } END { exit !ok }' "$RUN/$d.txt" \
-    || fail "$d: ML1-KM is not $want: $(grep ' ML1 KM ' "$RUN/$d.txt" | head -1)"
-  echo "$d caught: $(grep ' ML1 KM ' "$RUN/$d.txt" | head -1)"
+    || fail "$d: $P1-$P2 is not $want: $(grep " $P1 $P2 " "$RUN/$d.txt" | head -1)"
+  echo "$d caught: $(grep " $P1 $P2 " "$RUN/$d.txt" | head -1)"
 done
 min=$(awk '$1 == "min" { print $3 }' "$RUN/report.txt" | sort -n | head -1)
-echo "PASS: bcdmr_1 critical distance report as committed, min $min um (floor $FLOOR, short pairs in tests/unmet.tsv); ML1-KM at 2.995 um and a latch beside its keeper caught"
+echo "PASS: bcdmr_1 critical distance report as committed, min $min um (floor $FLOOR); $P1-$P2 at 2.995 um and beside each other caught"

@@ -624,8 +624,8 @@ C {lab_pin.sym} 870 1190 0 1 {name=l133 sig_type=std_logic lab=VPWR}
 C {lab_pin.sym} 870 1250 0 1 {name=l134 sig_type=std_logic lab=km0}
 C {lab_pin.sym} 830 1220 0 0 {name=l135 sig_type=std_logic lab=km1}
 C {lab_pin.sym} 870 1220 0 1 {name=l136 sig_type=std_logic lab=VPB}
-T {SL0 slave latch (km0; transparent at CLK=1)} 1100 940 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 1060 0 0 {name=MSL0TN
+T {SL0 slave latch (s0a = !km0; transparent at CLK=1)} 1100 940 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 1060 0 0 {name=MSL0CN2
 L=0.15
 W=0.42
 nf=1
@@ -640,28 +640,10 @@ model=nfet_01v8
 spiceprefix=X
 }
 C {lab_pin.sym} 1240 1030 0 1 {name=l137 sig_type=std_logic lab=s0a}
-C {lab_pin.sym} 1240 1090 0 1 {name=l138 sig_type=std_logic lab=km0}
+C {lab_pin.sym} 1240 1090 0 1 {name=l138 sig_type=std_logic lab=s0w}
 C {lab_pin.sym} 1200 1060 0 0 {name=l139 sig_type=std_logic lab=cp}
 C {lab_pin.sym} 1240 1060 0 1 {name=l140 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1550 1060 0 0 {name=MSL0TP
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1570 1030 0 1 {name=l141 sig_type=std_logic lab=km0}
-C {lab_pin.sym} 1570 1090 0 1 {name=l142 sig_type=std_logic lab=s0a}
-C {lab_pin.sym} 1530 1060 0 0 {name=l143 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 1570 1060 0 1 {name=l144 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 1220 0 0 {name=MSL0IN
+C {sky130_fd_pr/nfet_01v8.sym} 1550 1060 0 0 {name=MSL0CN1
 L=0.15
 W=0.42
 nf=1
@@ -675,13 +657,31 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1240 1190 0 1 {name=l145 sig_type=std_logic lab=s0b}
-C {lab_pin.sym} 1240 1250 0 1 {name=l146 sig_type=std_logic lab=VGND}
-C {lab_pin.sym} 1200 1220 0 0 {name=l147 sig_type=std_logic lab=s0a}
-C {lab_pin.sym} 1240 1220 0 1 {name=l148 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1550 1220 0 0 {name=MSL0IP
+C {lab_pin.sym} 1570 1030 0 1 {name=l141 sig_type=std_logic lab=s0w}
+C {lab_pin.sym} 1570 1090 0 1 {name=l142 sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 1530 1060 0 0 {name=l143 sig_type=std_logic lab=km0}
+C {lab_pin.sym} 1570 1060 0 1 {name=l144 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1220 1220 0 0 {name=MSL0CP2
 L=0.15
-W=0.64
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1240 1190 0 1 {name=l145 sig_type=std_logic lab=s0z}
+C {lab_pin.sym} 1240 1250 0 1 {name=l146 sig_type=std_logic lab=s0a}
+C {lab_pin.sym} 1200 1220 0 0 {name=l147 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1240 1220 0 1 {name=l148 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1550 1220 0 0 {name=MSL0CP1
+L=0.15
+W=0.42
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -694,10 +694,10 @@ model=pfet_01v8_hvt
 spiceprefix=X
 }
 C {lab_pin.sym} 1570 1190 0 1 {name=l149 sig_type=std_logic lab=VPWR}
-C {lab_pin.sym} 1570 1250 0 1 {name=l150 sig_type=std_logic lab=s0b}
-C {lab_pin.sym} 1530 1220 0 0 {name=l151 sig_type=std_logic lab=s0a}
+C {lab_pin.sym} 1570 1250 0 1 {name=l150 sig_type=std_logic lab=s0z}
+C {lab_pin.sym} 1530 1220 0 0 {name=l151 sig_type=std_logic lab=km0}
 C {lab_pin.sym} 1570 1220 0 1 {name=l152 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 1220 1380 0 0 {name=MSL0FN2
+C {sky130_fd_pr/nfet_01v8.sym} 1220 1380 0 0 {name=MSL0IN
 L=0.15
 W=0.42
 nf=1
@@ -711,120 +711,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1240 1350 0 1 {name=l153 sig_type=std_logic lab=s0a}
-C {lab_pin.sym} 1240 1410 0 1 {name=l154 sig_type=std_logic lab=s0x}
-C {lab_pin.sym} 1200 1380 0 0 {name=l155 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1240 1350 0 1 {name=l153 sig_type=std_logic lab=s0b}
+C {lab_pin.sym} 1240 1410 0 1 {name=l154 sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 1200 1380 0 0 {name=l155 sig_type=std_logic lab=s0a}
 C {lab_pin.sym} 1240 1380 0 1 {name=l156 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 1550 1380 0 0 {name=MSL0FN1
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1570 1350 0 1 {name=l157 sig_type=std_logic lab=s0x}
-C {lab_pin.sym} 1570 1410 0 1 {name=l158 sig_type=std_logic lab=VGND}
-C {lab_pin.sym} 1530 1380 0 0 {name=l159 sig_type=std_logic lab=s0b}
-C {lab_pin.sym} 1570 1380 0 1 {name=l160 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1220 1540 0 0 {name=MSL0FP2
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1240 1510 0 1 {name=l161 sig_type=std_logic lab=s0y}
-C {lab_pin.sym} 1240 1570 0 1 {name=l162 sig_type=std_logic lab=s0a}
-C {lab_pin.sym} 1200 1540 0 0 {name=l163 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 1240 1540 0 1 {name=l164 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1550 1540 0 0 {name=MSL0FP1
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
-spiceprefix=X
-}
-C {lab_pin.sym} 1570 1510 0 1 {name=l165 sig_type=std_logic lab=VPWR}
-C {lab_pin.sym} 1570 1570 0 1 {name=l166 sig_type=std_logic lab=s0y}
-C {lab_pin.sym} 1530 1540 0 0 {name=l167 sig_type=std_logic lab=s0b}
-C {lab_pin.sym} 1570 1540 0 1 {name=l168 sig_type=std_logic lab=VPB}
-T {SL1 slave latch (km1; transparent at CLK=1)} 1800 940 0 0 0.3 0.3 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 1060 0 0 {name=MSL1TN
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1940 1030 0 1 {name=l169 sig_type=std_logic lab=s1a}
-C {lab_pin.sym} 1940 1090 0 1 {name=l170 sig_type=std_logic lab=km1}
-C {lab_pin.sym} 1900 1060 0 0 {name=l171 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 1940 1060 0 1 {name=l172 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2250 1060 0 0 {name=MSL1TP
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_hvt
-spiceprefix=X
-}
-C {lab_pin.sym} 2270 1030 0 1 {name=l173 sig_type=std_logic lab=km1}
-C {lab_pin.sym} 2270 1090 0 1 {name=l174 sig_type=std_logic lab=s1a}
-C {lab_pin.sym} 2230 1060 0 0 {name=l175 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 2270 1060 0 1 {name=l176 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 1220 0 0 {name=MSL1IN
-L=0.15
-W=0.42
-nf=1
-mult=1
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-C {lab_pin.sym} 1940 1190 0 1 {name=l177 sig_type=std_logic lab=s1b}
-C {lab_pin.sym} 1940 1250 0 1 {name=l178 sig_type=std_logic lab=VGND}
-C {lab_pin.sym} 1900 1220 0 0 {name=l179 sig_type=std_logic lab=s1a}
-C {lab_pin.sym} 1940 1220 0 1 {name=l180 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2250 1220 0 0 {name=MSL1IP
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1550 1380 0 0 {name=MSL0IP
 L=0.15
 W=0.64
 nf=1
@@ -838,11 +729,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2270 1190 0 1 {name=l181 sig_type=std_logic lab=VPWR}
-C {lab_pin.sym} 2270 1250 0 1 {name=l182 sig_type=std_logic lab=s1b}
-C {lab_pin.sym} 2230 1220 0 0 {name=l183 sig_type=std_logic lab=s1a}
-C {lab_pin.sym} 2270 1220 0 1 {name=l184 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/nfet_01v8.sym} 1920 1380 0 0 {name=MSL1FN2
+C {lab_pin.sym} 1570 1350 0 1 {name=l157 sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 1570 1410 0 1 {name=l158 sig_type=std_logic lab=s0b}
+C {lab_pin.sym} 1530 1380 0 0 {name=l159 sig_type=std_logic lab=s0a}
+C {lab_pin.sym} 1570 1380 0 1 {name=l160 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 1220 1540 0 0 {name=MSL0FN2
 L=0.15
 W=0.42
 nf=1
@@ -856,11 +747,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 1940 1350 0 1 {name=l185 sig_type=std_logic lab=s1a}
-C {lab_pin.sym} 1940 1410 0 1 {name=l186 sig_type=std_logic lab=s1x}
-C {lab_pin.sym} 1900 1380 0 0 {name=l187 sig_type=std_logic lab=cn}
-C {lab_pin.sym} 1940 1380 0 1 {name=l188 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/nfet_01v8.sym} 2250 1380 0 0 {name=MSL1FN1
+C {lab_pin.sym} 1240 1510 0 1 {name=l161 sig_type=std_logic lab=s0a}
+C {lab_pin.sym} 1240 1570 0 1 {name=l162 sig_type=std_logic lab=s0x}
+C {lab_pin.sym} 1200 1540 0 0 {name=l163 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1240 1540 0 1 {name=l164 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 1550 1540 0 0 {name=MSL0FN1
 L=0.15
 W=0.42
 nf=1
@@ -874,11 +765,11 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2270 1350 0 1 {name=l189 sig_type=std_logic lab=s1x}
-C {lab_pin.sym} 2270 1410 0 1 {name=l190 sig_type=std_logic lab=VGND}
-C {lab_pin.sym} 2230 1380 0 0 {name=l191 sig_type=std_logic lab=s1b}
-C {lab_pin.sym} 2270 1380 0 1 {name=l192 sig_type=std_logic lab=VNB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 1920 1540 0 0 {name=MSL1FP2
+C {lab_pin.sym} 1570 1510 0 1 {name=l165 sig_type=std_logic lab=s0x}
+C {lab_pin.sym} 1570 1570 0 1 {name=l166 sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 1530 1540 0 0 {name=l167 sig_type=std_logic lab=s0b}
+C {lab_pin.sym} 1570 1540 0 1 {name=l168 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1220 1700 0 0 {name=MSL0FP2
 L=0.15
 W=0.42
 nf=1
@@ -892,11 +783,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {lab_pin.sym} 1940 1510 0 1 {name=l193 sig_type=std_logic lab=s1y}
-C {lab_pin.sym} 1940 1570 0 1 {name=l194 sig_type=std_logic lab=s1a}
-C {lab_pin.sym} 1900 1540 0 0 {name=l195 sig_type=std_logic lab=cp}
-C {lab_pin.sym} 1940 1540 0 1 {name=l196 sig_type=std_logic lab=VPB}
-C {sky130_fd_pr/pfet_01v8_hvt.sym} 2250 1540 0 0 {name=MSL1FP1
+C {lab_pin.sym} 1240 1670 0 1 {name=l169 sig_type=std_logic lab=s0y}
+C {lab_pin.sym} 1240 1730 0 1 {name=l170 sig_type=std_logic lab=s0a}
+C {lab_pin.sym} 1200 1700 0 0 {name=l171 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 1240 1700 0 1 {name=l172 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1550 1700 0 0 {name=MSL0FP1
 L=0.15
 W=0.42
 nf=1
@@ -910,10 +801,191 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2270 1510 0 1 {name=l197 sig_type=std_logic lab=VPWR}
-C {lab_pin.sym} 2270 1570 0 1 {name=l198 sig_type=std_logic lab=s1y}
-C {lab_pin.sym} 2230 1540 0 0 {name=l199 sig_type=std_logic lab=s1b}
-C {lab_pin.sym} 2270 1540 0 1 {name=l200 sig_type=std_logic lab=VPB}
+C {lab_pin.sym} 1570 1670 0 1 {name=l173 sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 1570 1730 0 1 {name=l174 sig_type=std_logic lab=s0y}
+C {lab_pin.sym} 1530 1700 0 0 {name=l175 sig_type=std_logic lab=s0b}
+C {lab_pin.sym} 1570 1700 0 1 {name=l176 sig_type=std_logic lab=VPB}
+T {SL1 slave latch (s1a = !km1; transparent at CLK=1)} 1800 940 0 0 0.3 0.3 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1060 0 0 {name=MSL1CN2
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1940 1030 0 1 {name=l177 sig_type=std_logic lab=s1a}
+C {lab_pin.sym} 1940 1090 0 1 {name=l178 sig_type=std_logic lab=s1w}
+C {lab_pin.sym} 1900 1060 0 0 {name=l179 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 1940 1060 0 1 {name=l180 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 2250 1060 0 0 {name=MSL1CN1
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2270 1030 0 1 {name=l181 sig_type=std_logic lab=s1w}
+C {lab_pin.sym} 2270 1090 0 1 {name=l182 sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 2230 1060 0 0 {name=l183 sig_type=std_logic lab=km1}
+C {lab_pin.sym} 2270 1060 0 1 {name=l184 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1920 1220 0 0 {name=MSL1CP2
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1940 1190 0 1 {name=l185 sig_type=std_logic lab=s1z}
+C {lab_pin.sym} 1940 1250 0 1 {name=l186 sig_type=std_logic lab=s1a}
+C {lab_pin.sym} 1900 1220 0 0 {name=l187 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1940 1220 0 1 {name=l188 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2250 1220 0 0 {name=MSL1CP1
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2270 1190 0 1 {name=l189 sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 2270 1250 0 1 {name=l190 sig_type=std_logic lab=s1z}
+C {lab_pin.sym} 2230 1220 0 0 {name=l191 sig_type=std_logic lab=km1}
+C {lab_pin.sym} 2270 1220 0 1 {name=l192 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1380 0 0 {name=MSL1IN
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1940 1350 0 1 {name=l193 sig_type=std_logic lab=s1b}
+C {lab_pin.sym} 1940 1410 0 1 {name=l194 sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 1900 1380 0 0 {name=l195 sig_type=std_logic lab=s1a}
+C {lab_pin.sym} 1940 1380 0 1 {name=l196 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2250 1380 0 0 {name=MSL1IP
+L=0.15
+W=0.64
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2270 1350 0 1 {name=l197 sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 2270 1410 0 1 {name=l198 sig_type=std_logic lab=s1b}
+C {lab_pin.sym} 2230 1380 0 0 {name=l199 sig_type=std_logic lab=s1a}
+C {lab_pin.sym} 2270 1380 0 1 {name=l200 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/nfet_01v8.sym} 1920 1540 0 0 {name=MSL1FN2
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 1940 1510 0 1 {name=l201 sig_type=std_logic lab=s1a}
+C {lab_pin.sym} 1940 1570 0 1 {name=l202 sig_type=std_logic lab=s1x}
+C {lab_pin.sym} 1900 1540 0 0 {name=l203 sig_type=std_logic lab=cn}
+C {lab_pin.sym} 1940 1540 0 1 {name=l204 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/nfet_01v8.sym} 2250 1540 0 0 {name=MSL1FN1
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {lab_pin.sym} 2270 1510 0 1 {name=l205 sig_type=std_logic lab=s1x}
+C {lab_pin.sym} 2270 1570 0 1 {name=l206 sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 2230 1540 0 0 {name=l207 sig_type=std_logic lab=s1b}
+C {lab_pin.sym} 2270 1540 0 1 {name=l208 sig_type=std_logic lab=VNB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 1920 1700 0 0 {name=MSL1FP2
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 1940 1670 0 1 {name=l209 sig_type=std_logic lab=s1y}
+C {lab_pin.sym} 1940 1730 0 1 {name=l210 sig_type=std_logic lab=s1a}
+C {lab_pin.sym} 1900 1700 0 0 {name=l211 sig_type=std_logic lab=cp}
+C {lab_pin.sym} 1940 1700 0 1 {name=l212 sig_type=std_logic lab=VPB}
+C {sky130_fd_pr/pfet_01v8_hvt.sym} 2250 1700 0 0 {name=MSL1FP1
+L=0.15
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8_hvt
+spiceprefix=X
+}
+C {lab_pin.sym} 2270 1670 0 1 {name=l213 sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 2270 1730 0 1 {name=l214 sig_type=std_logic lab=s1y}
+C {lab_pin.sym} 2230 1700 0 0 {name=l215 sig_type=std_logic lab=s1b}
+C {lab_pin.sym} 2270 1700 0 1 {name=l216 sig_type=std_logic lab=VPB}
 T {CS0 C-element (s0a, s1b) -> ks0} 2500 940 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2620 1060 0 0 {name=MCS0P1
 L=0.15
@@ -929,10 +1001,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2640 1030 0 1 {name=l201 sig_type=std_logic lab=VPWR}
-C {lab_pin.sym} 2640 1090 0 1 {name=l202 sig_type=std_logic lab=d0p}
-C {lab_pin.sym} 2600 1060 0 0 {name=l203 sig_type=std_logic lab=s0a}
-C {lab_pin.sym} 2640 1060 0 1 {name=l204 sig_type=std_logic lab=VPB}
+C {lab_pin.sym} 2640 1030 0 1 {name=l217 sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 2640 1090 0 1 {name=l218 sig_type=std_logic lab=d0p}
+C {lab_pin.sym} 2600 1060 0 0 {name=l219 sig_type=std_logic lab=s0a}
+C {lab_pin.sym} 2640 1060 0 1 {name=l220 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 2950 1060 0 0 {name=MCS0P2
 L=0.15
 W=1.5
@@ -947,10 +1019,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {lab_pin.sym} 2970 1030 0 1 {name=l205 sig_type=std_logic lab=d0p}
-C {lab_pin.sym} 2970 1090 0 1 {name=l206 sig_type=std_logic lab=ks0}
-C {lab_pin.sym} 2930 1060 0 0 {name=l207 sig_type=std_logic lab=s1b}
-C {lab_pin.sym} 2970 1060 0 1 {name=l208 sig_type=std_logic lab=VPB}
+C {lab_pin.sym} 2970 1030 0 1 {name=l221 sig_type=std_logic lab=d0p}
+C {lab_pin.sym} 2970 1090 0 1 {name=l222 sig_type=std_logic lab=ks0}
+C {lab_pin.sym} 2930 1060 0 0 {name=l223 sig_type=std_logic lab=s1b}
+C {lab_pin.sym} 2970 1060 0 1 {name=l224 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 2620 1220 0 0 {name=MCS0N2
 L=0.15
 W=0.84
@@ -965,10 +1037,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2640 1190 0 1 {name=l209 sig_type=std_logic lab=ks0}
-C {lab_pin.sym} 2640 1250 0 1 {name=l210 sig_type=std_logic lab=d0n}
-C {lab_pin.sym} 2600 1220 0 0 {name=l211 sig_type=std_logic lab=s1b}
-C {lab_pin.sym} 2640 1220 0 1 {name=l212 sig_type=std_logic lab=VNB}
+C {lab_pin.sym} 2640 1190 0 1 {name=l225 sig_type=std_logic lab=ks0}
+C {lab_pin.sym} 2640 1250 0 1 {name=l226 sig_type=std_logic lab=d0n}
+C {lab_pin.sym} 2600 1220 0 0 {name=l227 sig_type=std_logic lab=s1b}
+C {lab_pin.sym} 2640 1220 0 1 {name=l228 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 2950 1220 0 0 {name=MCS0N1
 L=0.15
 W=0.84
@@ -983,10 +1055,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 2970 1190 0 1 {name=l213 sig_type=std_logic lab=d0n}
-C {lab_pin.sym} 2970 1250 0 1 {name=l214 sig_type=std_logic lab=VGND}
-C {lab_pin.sym} 2930 1220 0 0 {name=l215 sig_type=std_logic lab=s0a}
-C {lab_pin.sym} 2970 1220 0 1 {name=l216 sig_type=std_logic lab=VNB}
+C {lab_pin.sym} 2970 1190 0 1 {name=l229 sig_type=std_logic lab=d0n}
+C {lab_pin.sym} 2970 1250 0 1 {name=l230 sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 2930 1220 0 0 {name=l231 sig_type=std_logic lab=s0a}
+C {lab_pin.sym} 2970 1220 0 1 {name=l232 sig_type=std_logic lab=VNB}
 T {CS1 C-element (s0b, s1a) -> ks1} 3200 940 0 0 0.3 0.3 {}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3320 1060 0 0 {name=MCS1P1
 L=0.15
@@ -1002,10 +1074,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {lab_pin.sym} 3340 1030 0 1 {name=l217 sig_type=std_logic lab=VPWR}
-C {lab_pin.sym} 3340 1090 0 1 {name=l218 sig_type=std_logic lab=d1p}
-C {lab_pin.sym} 3300 1060 0 0 {name=l219 sig_type=std_logic lab=s0b}
-C {lab_pin.sym} 3340 1060 0 1 {name=l220 sig_type=std_logic lab=VPB}
+C {lab_pin.sym} 3340 1030 0 1 {name=l233 sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 3340 1090 0 1 {name=l234 sig_type=std_logic lab=d1p}
+C {lab_pin.sym} 3300 1060 0 0 {name=l235 sig_type=std_logic lab=s0b}
+C {lab_pin.sym} 3340 1060 0 1 {name=l236 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 3650 1060 0 0 {name=MCS1P2
 L=0.15
 W=1.5
@@ -1020,10 +1092,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {lab_pin.sym} 3670 1030 0 1 {name=l221 sig_type=std_logic lab=d1p}
-C {lab_pin.sym} 3670 1090 0 1 {name=l222 sig_type=std_logic lab=ks1}
-C {lab_pin.sym} 3630 1060 0 0 {name=l223 sig_type=std_logic lab=s1a}
-C {lab_pin.sym} 3670 1060 0 1 {name=l224 sig_type=std_logic lab=VPB}
+C {lab_pin.sym} 3670 1030 0 1 {name=l237 sig_type=std_logic lab=d1p}
+C {lab_pin.sym} 3670 1090 0 1 {name=l238 sig_type=std_logic lab=ks1}
+C {lab_pin.sym} 3630 1060 0 0 {name=l239 sig_type=std_logic lab=s1a}
+C {lab_pin.sym} 3670 1060 0 1 {name=l240 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 3320 1220 0 0 {name=MCS1N2
 L=0.15
 W=0.84
@@ -1038,10 +1110,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3340 1190 0 1 {name=l225 sig_type=std_logic lab=ks1}
-C {lab_pin.sym} 3340 1250 0 1 {name=l226 sig_type=std_logic lab=d1n}
-C {lab_pin.sym} 3300 1220 0 0 {name=l227 sig_type=std_logic lab=s1a}
-C {lab_pin.sym} 3340 1220 0 1 {name=l228 sig_type=std_logic lab=VNB}
+C {lab_pin.sym} 3340 1190 0 1 {name=l241 sig_type=std_logic lab=ks1}
+C {lab_pin.sym} 3340 1250 0 1 {name=l242 sig_type=std_logic lab=d1n}
+C {lab_pin.sym} 3300 1220 0 0 {name=l243 sig_type=std_logic lab=s1a}
+C {lab_pin.sym} 3340 1220 0 1 {name=l244 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/nfet_01v8.sym} 3650 1220 0 0 {name=MCS1N1
 L=0.15
 W=0.84
@@ -1056,10 +1128,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 3670 1190 0 1 {name=l229 sig_type=std_logic lab=d1n}
-C {lab_pin.sym} 3670 1250 0 1 {name=l230 sig_type=std_logic lab=VGND}
-C {lab_pin.sym} 3630 1220 0 0 {name=l231 sig_type=std_logic lab=s0b}
-C {lab_pin.sym} 3670 1220 0 1 {name=l232 sig_type=std_logic lab=VNB}
+C {lab_pin.sym} 3670 1190 0 1 {name=l245 sig_type=std_logic lab=d1n}
+C {lab_pin.sym} 3670 1250 0 1 {name=l246 sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 3630 1220 0 0 {name=l247 sig_type=std_logic lab=s0b}
+C {lab_pin.sym} 3670 1220 0 1 {name=l248 sig_type=std_logic lab=VNB}
 T {KS keeper (ks0 <-> ks1), L = 1} 3900 940 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 4020 1060 0 0 {name=MKS0N
 L=1
@@ -1075,10 +1147,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 4040 1030 0 1 {name=l233 sig_type=std_logic lab=ks1}
-C {lab_pin.sym} 4040 1090 0 1 {name=l234 sig_type=std_logic lab=VGND}
-C {lab_pin.sym} 4000 1060 0 0 {name=l235 sig_type=std_logic lab=ks0}
-C {lab_pin.sym} 4040 1060 0 1 {name=l236 sig_type=std_logic lab=VNB}
+C {lab_pin.sym} 4040 1030 0 1 {name=l249 sig_type=std_logic lab=ks1}
+C {lab_pin.sym} 4040 1090 0 1 {name=l250 sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 4000 1060 0 0 {name=l251 sig_type=std_logic lab=ks0}
+C {lab_pin.sym} 4040 1060 0 1 {name=l252 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 4350 1060 0 0 {name=MKS0P
 L=1
 W=0.42
@@ -1093,10 +1165,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {lab_pin.sym} 4370 1030 0 1 {name=l237 sig_type=std_logic lab=VPWR}
-C {lab_pin.sym} 4370 1090 0 1 {name=l238 sig_type=std_logic lab=ks1}
-C {lab_pin.sym} 4330 1060 0 0 {name=l239 sig_type=std_logic lab=ks0}
-C {lab_pin.sym} 4370 1060 0 1 {name=l240 sig_type=std_logic lab=VPB}
+C {lab_pin.sym} 4370 1030 0 1 {name=l253 sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 4370 1090 0 1 {name=l254 sig_type=std_logic lab=ks1}
+C {lab_pin.sym} 4330 1060 0 0 {name=l255 sig_type=std_logic lab=ks0}
+C {lab_pin.sym} 4370 1060 0 1 {name=l256 sig_type=std_logic lab=VPB}
 C {sky130_fd_pr/nfet_01v8.sym} 4020 1220 0 0 {name=MKS1N
 L=1
 W=0.42
@@ -1111,10 +1183,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 4040 1190 0 1 {name=l241 sig_type=std_logic lab=ks0}
-C {lab_pin.sym} 4040 1250 0 1 {name=l242 sig_type=std_logic lab=VGND}
-C {lab_pin.sym} 4000 1220 0 0 {name=l243 sig_type=std_logic lab=ks1}
-C {lab_pin.sym} 4040 1220 0 1 {name=l244 sig_type=std_logic lab=VNB}
+C {lab_pin.sym} 4040 1190 0 1 {name=l257 sig_type=std_logic lab=ks0}
+C {lab_pin.sym} 4040 1250 0 1 {name=l258 sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 4000 1220 0 0 {name=l259 sig_type=std_logic lab=ks1}
+C {lab_pin.sym} 4040 1220 0 1 {name=l260 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 4350 1220 0 0 {name=MKS1P
 L=1
 W=0.42
@@ -1129,11 +1201,11 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {lab_pin.sym} 4370 1190 0 1 {name=l245 sig_type=std_logic lab=VPWR}
-C {lab_pin.sym} 4370 1250 0 1 {name=l246 sig_type=std_logic lab=ks0}
-C {lab_pin.sym} 4330 1220 0 0 {name=l247 sig_type=std_logic lab=ks1}
-C {lab_pin.sym} 4370 1220 0 1 {name=l248 sig_type=std_logic lab=VPB}
-T {Q = !ks1} 400 1940 0 0 0.3 0.3 {}
+C {lab_pin.sym} 4370 1190 0 1 {name=l261 sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 4370 1250 0 1 {name=l262 sig_type=std_logic lab=ks0}
+C {lab_pin.sym} 4330 1220 0 0 {name=l263 sig_type=std_logic lab=ks1}
+C {lab_pin.sym} 4370 1220 0 1 {name=l264 sig_type=std_logic lab=VPB}
+T {Q = !ks0} 400 1940 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 520 2060 0 0 {name=MQBN
 L=0.15
 W=0.65
@@ -1148,10 +1220,10 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {lab_pin.sym} 540 2030 0 1 {name=l249 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 540 2090 0 1 {name=l250 sig_type=std_logic lab=VGND}
-C {lab_pin.sym} 500 2060 0 0 {name=l251 sig_type=std_logic lab=ks1}
-C {lab_pin.sym} 540 2060 0 1 {name=l252 sig_type=std_logic lab=VNB}
+C {lab_pin.sym} 540 2030 0 1 {name=l265 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 540 2090 0 1 {name=l266 sig_type=std_logic lab=VGND}
+C {lab_pin.sym} 500 2060 0 0 {name=l267 sig_type=std_logic lab=ks0}
+C {lab_pin.sym} 540 2060 0 1 {name=l268 sig_type=std_logic lab=VNB}
 C {sky130_fd_pr/pfet_01v8_hvt.sym} 850 2060 0 0 {name=MQBP
 L=0.15
 W=1
@@ -1166,10 +1238,10 @@ sa=0 sb=0 sd=0
 model=pfet_01v8_hvt
 spiceprefix=X
 }
-C {lab_pin.sym} 870 2030 0 1 {name=l253 sig_type=std_logic lab=VPWR}
-C {lab_pin.sym} 870 2090 0 1 {name=l254 sig_type=std_logic lab=Q}
-C {lab_pin.sym} 830 2060 0 0 {name=l255 sig_type=std_logic lab=ks1}
-C {lab_pin.sym} 870 2060 0 1 {name=l256 sig_type=std_logic lab=VPB}
+C {lab_pin.sym} 870 2030 0 1 {name=l269 sig_type=std_logic lab=VPWR}
+C {lab_pin.sym} 870 2090 0 1 {name=l270 sig_type=std_logic lab=Q}
+C {lab_pin.sym} 830 2060 0 0 {name=l271 sig_type=std_logic lab=ks0}
+C {lab_pin.sym} 870 2060 0 1 {name=l272 sig_type=std_logic lab=VPB}
 C {ipin.sym} 0 -200 0 0 {name=p1 lab=D}
 C {ipin.sym} 0 -170 0 0 {name=p2 lab=CLK}
 C {iopin.sym} 0 -140 0 0 {name=p3 lab=VGND}

@@ -1,21 +1,26 @@
 # sky130_ufsar_rh__bcdmr_1: BCDMR radiation-hardened D flip-flop (Q = D at CLK rise),
-# schematic cells/bcdmr_1/bcdmr_1.sch (64 devices). Blocks from pcells/ff.tcl:
-#   lower half (NMOS lower band, PMOS below VPWR): latch tiles ML0 ML1 SL0 SL1, the
-#     clock inverters CK1/CK2 and the output inverter QB; the C-element pair blocks CM
-#     (CM0 CM1) and CS (CS0 CS1): their single-finger 1.5 um PMOS do not fit in the
-#     upper half of the N-well (0.94 um) and span it across the rail (1.83..3.33), their
-#     NMOS sit in the upper band;
-#   upper half (PMOS above VPWR, NMOS upper band): keepers KM (over ML1/SL0) and KS
-#     (over SL1), the D inverter DI (over ML0).
-# Lower band order ML0 | CM | CK | ML1 | SL0 | CS | SL1 | QB; ML1, SL0, SL1 mirrored so
-# that SL0's and SL1's d columns (nets km0, km1: component KM of the SEU pairs) face away
-# from ML1. NMOS distances (scripts/critical_distance.tcl, by net): ML0-ML1 4.46,
-# SL0-SL1 3.64, ML1-KM 3.21, ML0-KM 3.59, SL0-KS 3.68, SL1-KS 3.58 um; every latch NMOS
-# (top 0.72) is 3.58 um below the upper band (bottom 4.30).
+# schematic cells/bcdmr_1/bcdmr_1.sch (68 devices). Blocks from pcells/ff.tcl:
+#   lower half (NMOS lower band, PMOS below VPWR): master latch tiles ML0 ML1, slave
+#     latch tiles SL0 SL1 (clocked-inverter input: the keeper node km0/km1 drives their
+#     gates only), the clock inverters CK1/CK2 and the output inverter QB; the C-element
+#     pair blocks CM (CM0 CM1) and CS (CS0 CS1): their single-finger 1.5 um PMOS do not
+#     fit in the upper half of the N-well (0.94 um) and span it across the rail
+#     (1.83..3.33), their NMOS sit in the upper band;
+#   upper half (PMOS above VPWR, NMOS upper band): keepers KM (over ML1) and KS (over
+#     SL1), the D inverter DI (over ML0).
+# Lower band order ML0 | CM | CK | ML1 | SL0 | CS | SL1 | QB; ML1 mirrored. The keeper
+# group KM (CM, keeper KM: km0 km1 c0n c1n) has NMOS diffusion in the upper band only;
+# km0/km1 reach the slaves on poly (g0 contact above the slave PMOS). The KM keeper sits
+# left (over ML1) so that KM's NMOS is > 3 um from the CS block's (group KS). SL0, SL1
+# unmirrored: their rail and s0w/s1w columns face left, s0a/s1a 0.985 um in. NMOS
+# distances (scripts/critical_distance.tcl, by net): ML0-ML1 4.46, SL0-SL1 3.715,
+# ML1-SL0 2.055, KM-KS 3.71, ML1-KM 3.58, ML0-KM 3.59, SL0-KS 3.59, SL1-KS 3.58, KM-KM
+# 1.62 (inside CM) um; every latch NMOS (top 0.72) is 3.58 um below the upper band
+# (bottom 4.30). 44 sites.
 # Clocks on two met2 lines (y 0.55 cn, 1.00 cp); the other inter-block nets on met2 and
 # on met1 above the VPWR rail; pins D, CLK, Q on met1 with their met2 track free upward.
 set ::ufsar::lefclass CORE
-set W [::ufsar::frame_draw 19.78]
+set W [::ufsar::frame_draw 20.24]
 set F ::ufsar::ff
 namespace eval ::bc {}
 
@@ -27,16 +32,17 @@ set CM  [${F}::celem 3.14 0 {km0 c0p c0n c1p c1n km1}]
 set CK  [${F}::chain 5.60 0 {{c 0.285 0.06} {g 0.15} {c 0.59 0.055} {g 0.15} {c 0.285 0.055}} \
     0.42 0.30 0.64 1.83 {0.34 0.68} {1.87 2.43}]
 set ML1 [${F}::latch 7.33 1 {na m1a nb m1b x m1x y m1y} $ycn $ycp]
-set SL0 [${F}::latch 10.39 1 {na s0a nb s0b x s0x y s0y} $ycp $ycn]
-set CS  [${F}::celem 13.215 0 {ks0 d0p d0n d1p d1n ks1}]
-set SL1 [${F}::latch 16.015 1 {na s1a nb s1b x s1x y s1y} $ycp $ycn]
-# QB: Q [ks1] rail, NMOS 0.65 (lower band), PMOS 1.0 (1.83..2.83)
-set QB  [${F}::chain 18.92 0 {{c 0.285 0.06} {g 0.15} {c 0.285 0.055}} 0.65 0.30 1.00 1.83 {0.34 0.91} {1.87 2.79}]
+set ykt 3.40
+set SL0 [${F}::slatch 10.39 0 {na s0a nb s0b w s0w z s0z x s0x y s0y} $ycp $ycn $ykt]
+set CS  [${F}::celem 13.635 0 {ks0 d0p d0n d1p d1n ks1}]
+set SL1 [${F}::slatch 16.095 0 {na s1a nb s1b w s1w z s1z x s1x y s1y} $ycp $ycn $ykt]
+# QB: Q [ks0] rail, NMOS 0.65 (lower band), PMOS 1.0 (1.83..2.83)
+set QB  [${F}::chain 19.34 0 {{c 0.285 0.06} {g 0.15} {c 0.285 0.055}} 0.65 0.30 1.00 1.83 {0.34 0.91} {1.87 2.79}]
 # upper stages: DI rail [D] db (PMOS .64 at 3.02..3.66, NMOS .42 at 4.30..4.72)
 set DI  [${F}::chain 1.90 0 {{c 0.285 0.06} {g 0.15} {c 0.285 0.055}} 0.42 4.30 0.64 3.02 {4.34 4.68} {3.06 3.62}]
 # keepers: KM a=km0 b=km1, KS a=ks0 b=ks1 (gA = a, k4 = a, k0 = b)
-set KM  [${F}::keeper 9.60 0 4.325]
-set KS  [${F}::keeper 15.70 0 4.325]
+set KM  [${F}::keeper 7.075 0 4.325 hi]
+set KS  [${F}::keeper 16.90 0 4.325]
 
 proc ::bc::d {d k} { dict get $d $k }
 # li segment without end extension (vertical or horizontal, 0.17 wide)
@@ -79,7 +85,7 @@ set xcng [expr {$ckg2 - 0.13}]
 ::bc::lab cn locali $ckn 1.4
 ::bc::lab cp locali $ckp 1.4
 
-# QB: columns rail (0), Q (1); gate ks1
+# QB: columns Q (0), rail (1); gate ks0
 lassign [::bc::d $QB cols] qbq qbr
 set qbg [::bc::d $QB gates]
 ::bc::li $qbr 0.0 $qbr 0.99
@@ -104,7 +110,7 @@ set xdg [expr {$dig - 0.215}]
 
 # ---------------------------------------------------------------- clocks
 ::bc::m2 [::bc::d $ML0 ch] $ycn [::bc::d $SL1 c2] $ycn
-::bc::m2 [::bc::d $ML0 c2] $ycp [::bc::d $SL1 ch] $ycp
+::bc::m2 [::bc::d $ML0 c2] $ycp [::bc::d $SL1 gn] $ycp
 
 # ---------------------------------------------------------------- D, db
 # D on li only (its top layer stays met1): ML0 d column -> li left into ML0's channel
@@ -147,48 +153,42 @@ set x [expr {[::bc::d $ML1 c1] - 0.98}]
 ::bc::st [::bc::d $CM gd] 1.45
 
 # ---------------------------------------------------------------- km0, km1
-# km0: CM out0 -> KM k4 (a) on met1 at 4.65, -> SL0 d (c0) on met2
-set xe0 [::bc::d $CM e0]; set xs0d [::bc::d $SL0 c0]
+# km0: CM out0 -> KM k4 (a) on met1 at 4.65; KM k4's li -> SL0's g0 contact li (its top
+# at ykt, above the VPWR rail) on a li bridge over the keeper's PMOS end
+set xe0 [::bc::d $CM e0]
 ::bc::mc $xe0 4.65
 ::bc::mc [::bc::d $KM k4] 4.65
-# SL0's d column is joined on li through SL0's channel (free above its gtn contact):
-# bridge at y 1.50, climb, jog left above the latch's PMOS contact level, mcon, met1 up
-set xch0 [::bc::d $SL0 ch]; set xkj [expr {$xch0 - 0.26}]
-::ufsar::ff::gr locali $xs0d 1.415 $xch0 1.585
-::ufsar::ff::gr locali [expr {$xch0 - 0.085}] 1.415 [expr {$xch0 + 0.085}] 2.995
-::ufsar::ff::gr locali [expr {$xkj - 0.085}] 2.825 [expr {$xch0 + 0.085}] 2.995
-::ufsar::ff::gr locali [expr {$xkj - 0.085}] 2.825 [expr {$xkj + 0.085}] 3.535
-::bc::mc $xkj 3.45 v
-::ufsar::ff::gr metal1 [expr {$xkj - 0.115}] 3.305 [expr {$xkj + 0.115}] 4.72
-::bc::m1 $xe0 4.65 $xkj 4.65
+::bc::m1 $xe0 4.65 [::bc::d $KM k4] 4.65
+::ufsar::ff::gr locali [expr {[::bc::d $KM k4] - 0.085}] [expr {$ykt - 0.20}] [expr {[::bc::d $SL0 k] + 0.085}] $ykt
 ::bc::lab km0 locali $xe0 3.0
-# km1: CM out1 -> KM k0 (b) on the keeper's met1 line (4.325), -> SL1 d (c0) on met2
-set xe4 [::bc::d $CM e4]; set xs1d [::bc::d $SL1 c0]
+# km1: CM out1 -> KM k0 (b) on the keeper's met1 line (4.325), -> SL1's g0 contact li on
+# met2 (y 5.05) and a li -> met2 stack at its top
+set xe4 [::bc::d $CM e4]; set xk1 [::bc::d $SL1 k]
 ::bc::mc $xe4 4.325
 ::bc::m1 $xe4 4.325 [::bc::d $KM k0] 4.325
-set x 8.00
-::bc::v1 $x 4.31
-::bc::m2 $x 4.31 $x 5.05 $xs1d 5.05 $xs1d 1.90
-::bc::st $xs1d 1.90
+set x 6.50
+::bc::v1 $x 4.30
+::bc::m2 $x 4.30 $x 5.05 $xk1 5.05 $xk1 [expr {$ykt - 0.10}]
+::bc::st $xk1 [expr {$ykt - 0.10}]
 ::bc::lab km1 locali $xe4 3.0
 
 # ---------------------------------------------------------------- CS inputs
-# s0a: SL0 na -> CS gb (upper); s0b: SL0 nb (c4) -> CS gc (upper)
-set x [expr {[::bc::d $SL0 c1] - 0.98}]
+# s0a: SL0 na lane -> up to 4.45 -> CS gb (upper); s0b: SL0 nb (c4) -> 3.20 -> CS gc (upper)
+set x [expr {[::bc::d $SL0 c1] + 0.70}]
 ::bc::v1 $x 1.50
-::bc::m2 $x 1.50 $x 3.20 [::bc::d $CS gb] 3.20 [::bc::d $CS gb] 4.00
+::bc::m2 $x 1.50 $x 4.45 [::bc::d $CS gb] 4.45 [::bc::d $CS gb] 4.00
 ::bc::st [::bc::d $CS gb] 4.00
 set x [::bc::d $SL0 c4]
 ::bc::st $x 1.90
-::bc::m2 $x 1.90 $x 4.45 [::bc::d $CS gc] 4.45 [::bc::d $CS gc] 4.00
+::bc::m2 $x 1.90 $x 3.20 [::bc::d $CS gc] 3.20 [::bc::d $CS gc] 4.00
 ::bc::st [::bc::d $CS gc] 4.00
-# s1b: SL1 nb (c4) -> CS ga (lower); s1a: SL1 na -> CS gd (lower)
+# s1b: SL1 nb (c4) -> CS ga (lower); s1a: SL1 na lane -> CS gd (lower)
 set x [::bc::d $SL1 c4]
 ::bc::st $x 1.85
 ::bc::li [::bc::d $CS ga] 1.0 [::bc::d $CS ga] 1.565
 ::bc::m2 $x 1.85 [::bc::d $CS ga] 1.85 [::bc::d $CS ga] 1.45
 ::bc::st [::bc::d $CS ga] 1.45
-set x [expr {[::bc::d $SL1 c1] - 0.98}]
+set x [expr {[::bc::d $SL1 c1] + 0.30}]
 ::bc::v1 $x 1.50
 ::bc::li [::bc::d $CS gd] 1.0 [::bc::d $CS gd] 1.565
 ::bc::m2 $x 1.50 [::bc::d $CS gd] 1.50 [::bc::d $CS gd] 1.45
@@ -200,11 +200,13 @@ set xc0 [::bc::d $CS e0]; set xc4 [::bc::d $CS e4]
 ::bc::mc [::bc::d $KS k4] 4.65
 ::bc::m1 $xc0 4.65 [::bc::d $KS k4] 4.65
 ::bc::lab ks0 locali $xc0 3.0
-::bc::mc $xc4 4.325
-::bc::m1 $xc4 4.325 $xqg 4.325
-::bc::v1 $xqg 4.325
-::bc::m2 $xqg 4.325 $xqg 1.495
+::bc::m1 $xc0 4.65 $xqg 4.65
+::bc::v1 $xqg 4.65
+::ufsar::ff::gr metal1 [expr {[::bc::d $KS k4] - 0.145}] 4.52 [expr {$xqg + 0.16}] 4.78
+::bc::m2 $xqg 4.65 $xqg 1.495
 ::bc::st $xqg 1.495
+::bc::mc $xc4 4.325
+::bc::m1 $xc4 4.325 [::bc::d $KS k0] 4.325
 ::bc::lab ks1 locali $xc4 3.0
 ::bc::mc $qbq 2.19
 ::ufsar::track_pin Q [expr {$qbq - 0.145}] 2.045 [expr {$qbq + 0.145}] 2.335 output 0.07 [expr {$W - 0.07}]

@@ -38,9 +38,9 @@ STANDIN = os.environ.get("BCDMR_STANDIN") == "1"
 NPROC = os.cpu_count() or 1
 
 # storage nodes (schematic names) and the fault-free value of each for data D = d
-# (with D held, every storage node is static: m0a = m1b = km1 = s0b = s1a = ks0 = D)
+# (with D held, every storage node is static: m0a = m1b = km1 = s0a = s1b = ks1 = D)
 NODES = ["m0a", "m0b", "m1a", "m1b", "km0", "km1", "s0a", "s0b", "s1a", "s1b", "ks0", "ks1"]
-_SAME = {"m0a", "m1b", "km1", "s0b", "s1a", "ks0"}
+_SAME = {"m0a", "m1b", "km1", "s0a", "s1b", "ks1"}
 COMPONENTS = [("ML0", ["m0a", "m0b"]), ("ML1", ["m1a", "m1b"]), ("KM", ["km0", "km1"]),
               ("SL0", ["s0a", "s0b"]), ("SL1", ["s1a", "s1b"]), ("KS", ["ks0", "ks1"])]
 COMP_OF = dict((n, c) for c, ns in COMPONENTS for n in ns)

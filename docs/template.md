@@ -100,11 +100,12 @@ L = 1 NMOS with its gate on VPWR and an L = 1 PMOS with its gate on VGND.
   pair therefore takes a column of its own, 2.19 µm wide.
 
 The lower band runs ML0 | CM | CK | ML1 | SL0 | CS | SL1 | QB. The latches of a pair
-sit on either side of their C-element column.
+sit on either side of their C-element column. In the upper band, the master keeper KM
+sits over ML1, and the slave group (the CS NMOS and keeper KS) over CS and SL1, 3.7 µm
+to its right.
 
-A slave latch's input column is on the keeper net (km0 or km1), so its diffusion
-belongs to the master keeper KM. SL0 and SL1 are therefore mirrored, which turns that
-column away from ML1.
+The slave latches take the keeper nets on poly only, through a clocked inverter. No
+diffusion of the master keeper group therefore lies in the lower band.
 
 The distances are measured from the layout by scripts/critical_distance.tcl. The
 committed results are in cells/bcdmr_1/critical_distance.txt, and tests/15 checks them.

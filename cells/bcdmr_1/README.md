@@ -2,7 +2,7 @@
 
 Positive-edge D flip-flop, pins D, CLK, Q, VPWR, VGND, VPB, VNB. It is hardened against
 single-event upsets by two redundant latch pairs, C-elements and keepers. The schematic
-(`bcdmr_1.sch`, 64 transistors) is the source of truth. Our reading of the references
+(`bcdmr_1.sch`, 68 transistors) is the source of truth. Our reading of the references
 (../shared/references/, see INDEX.md) is below. It is confirmed by our own simulation
 (tests/36, tests/37), not taken on trust.
 
@@ -13,13 +13,13 @@ single-event upsets by two redundant latch pairs, C-elements and keepers. The sc
 | ML0, ML1 | master latches of D and db, transparent while CLK = 0: transmission gate, inverter, clocked feedback inverter | m0a m0b (m0x m0y), m1a m1b (m1x m1y) |
 | CM0, CM1 | C-elements on the like-valued master nodes: CM0(m0a, m1b) -> km0, CM1(m0b, m1a) -> km1 | km0, km1 (c0n c0p c1n c1p) |
 | KM | keeper between km0 and km1 (two inverters) | km0, km1 |
-| SL0, SL1 | slave latches of km0 and km1, transparent while CLK = 1 | s0a s0b, s1a s1b |
+| SL0, SL1 | slave latches, transparent while CLK = 1. Their input is a clocked inverter (s0a = !km0, s1a = !km1), so the keeper nets drive gates only. Then an inverter and a clocked feedback inverter. | s0a s0b (s0w s0x s0y s0z), s1a s1b (...) |
 | CS0, CS1 | C-elements CS0(s0a, s1b) -> ks0, CS1(s0b, s1a) -> ks1 | ks0, ks1 (d0n d0p d1n d1p) |
 | KS | keeper between ks0 and ks1 | ks0, ks1 |
-| QB | Q = !ks1 | Q |
+| QB | Q = !ks0 | Q |
 
-With D = 1: m0a = m1b = 1 and km0 = 0. Likewise km1 = 1, s0a = 0, s1a = 1, ks0 = 1,
-ks1 = 0, Q = 1. The two latches of a pair hold opposite values.
+With D = 1: m0a = m1b = 1 and km0 = 0. Likewise km1 = 1, s0a = 1, s1a = 0, ks0 = 0,
+ks1 = 1, Q = 1. The two latches of a pair hold opposite values.
 
 A strike on one latch puts its two C-elements into the high-impedance state, because
 their inputs now disagree. The keeper then holds the value. A strike on a C-element
@@ -30,7 +30,7 @@ other side.
 
 | devices | N W/L (um) | P W/L (um, hvt) | why |
 |---|---|---|---|
-| latches (TG, inverter, clocked feedback) | 0.42/0.15 | 0.42/0.15 (inverter P 0.64) | smallest devices. The clocked feedback is off while the transmission gate writes, so there is no write fight. The write margin at ss is set by the transmission gate alone. |
+| latches (master TG or slave clocked inverter, inverter, clocked feedback) | 0.42/0.15 | 0.42/0.15 (inverter P 0.64) | smallest devices. The clocked feedback is off while the input stage writes, so there is no write fight. |
 | C-elements | 0.84/0.15 (2 in series) | 1.50/0.15 (2 in series) | must overpower the keeper inverter on the other side of a struck keeper node |
 | keepers | 0.42/1.0 | 0.42/1.0 | weak: each keeper inverter loses to the C-element that drives its output |
 | clock, D inverters | 0.42/0.15 | 0.64/0.15 | |
@@ -63,23 +63,24 @@ covers every node, 1 fC to 1 pC, both polarities, both data values, 10 strike ti
 period, at tt and ss. The kit's dfxtp_1 flips at 4.4–21 fC on the same bench.
 
 Two-node strikes (critical_pairs.txt, 100 fC on each node, tt) confirm the papers'
-critical pairs: ML0+ML1, SL0+SL1, and each latch with the keeper of its side. They also
-find pairs that the papers do not list:
+critical pairs: ML0+ML1, SL0+SL1, and each latch with the keeper of its side. Three more
+pairs turn up: KM+KS, KM+SL0 (Q=0) and KM+SL1 (Q=1).
 
-- KM+SL0 and KM+SL1. A slave latch's input transmission gate joins the keeper node to
-  the latch node. While the slave is transparent, a strike on the latch node drives the
-  weak keeper back through the gate.
-- ML+SL pairs. A master strike puts the C-elements into high impedance, and then the
-  keeper alone must restore a struck slave.
-- KM+KM and KM+KS, around the falling clock edge.
+The first version used transmission gates at the slave inputs, as the masters still do.
+That was worse in two ways:
+- The gate's diffusion joined the keeper node km0 to s0a, 0.15 µm apart.
+- While a master was upset, a struck slave drove the weak keeper back through the gate.
 
-Layout consequence (critical_distance.txt): the transmission gate puts km0's diffusion
-0.15 µm from s0a's. No floorplan can separate the two. The planned remedy is a clocked
-inverter at the slave input (the keeper node then drives gates only), which changes the
-schematic and the slave-latch polarity. The figures not yet met are rows of
-tests/unmet.tsv.
+That version had 14 critical pairs, among them ML+SL, KM+KM and KM+SL. The clocked
+inverter removes both paths. Every critical pair is now at least 3.165 µm apart
+(critical_distance.txt, tests/15).
 
 Damage that the SEU bench cannot catch: removing a keeper inverter. A keeper only
 matters while its C-elements hold, which is at most half a period, and the floating node
 keeps its charge that long. tests/36 therefore damages a C-element instead: CS1 reduced
 to an inverter of s0b.
+
+Not yet met (tests/unmet.tsv): area, CLK->Q and energy against dfxtp_1. The clock
+inverters are minimum-size and drive 16 clocked gates over the 20 µm cell, so CLK->Q
+is 1.1 ns after extraction, against 0.5 ns on the schematic. The Liberty view and the
+routed block also come later.
