@@ -230,8 +230,8 @@ def main():
         elif d["class"] == "tie":
             L += tie_cell(name, d, w * h, vdd)
         elif d["class"] == "ff":
-            # no view until its sequential arcs are characterised (tests/unmet.tsv)
-            L += ["    /* %s: flip-flop, not characterised yet (tests/unmet.tsv) */" % name, ""]
+            import seqlib  # char/seqlib.py: a flip-flop from char/charseq.py's charseq.json
+            L += seqlib.ff_cell(name, d, w * h, os.path.join(a.char_dir, c, a.corner, "charseq.json"))
         else:
             L += phys_cell(name, w * h, vdd, d["pg"])
     L.append("}")

@@ -80,11 +80,46 @@ def main():
             for o in d["out"]:
                 L.append("    assign %s = 1'b%s;" % (o, d["func"][o]))
         elif d["class"] == "ff":
-            L += ["    reg IQ;", "    initial IQ = 1'bx;",
-                  "    always @(posedge %s) IQ <= %s;" % (d["clock"], d["next_state"])]
+            # behavioural flip-flop; a timing-check violation (notifier toggles) makes
+            # IQ unknown. specify values from the Liberty (char/seqlib.py): the CLK->Q
+            # arc at [MID][MID] as the comb cells; setup/hold at the middle point [1][1]
+            # of their 3 x 3 tables, the larger of the D rise and D fall constraint;
+            # pulse widths at the middle CLK transition [1]
+            ck, dn = d["clock"], d["next_state"]
+            L += ["    reg IQ, notifier;", "    initial IQ = 1'bx;",
+                  "    always @(posedge %s) IQ <= %s;" % (ck, dn),
+                  "    always @(notifier) IQ <= 1'bx;"]
             for o in d["out"]:
                 L.append("    assign %s = %s;" % (o, "IQ" if d["func"][o] == "IQ" else "!IQ"))
-            L.append("    // no specify block yet: the Liberty has no arcs of this cell")
+            cg = lp.cell(lib, name)
+
+            def ff_timing(pin, ttype):
+                for g in lp.find_group(cg[3], "pin", pin)[3]:
+                    if g[0] == "group" and g[1] == "timing" and lp.attr(g, "timing_type") == ttype:
+                        return g
+                raise SystemExit("%s: no %s timing of pin %s in %s" % (name, ttype, pin, a.lib))
+
+            def ff_values(g, tname):
+                t = lp.find_group(g[3], tname)
+                v = [it for it in t[3] if it[0] == "complex" and it[1] == "values"][0][2]
+                return [[float(x) for x in row.split(",")] for row in v]
+            L.append("    specify")
+            for o in d["out"]:
+                i1, i2, vr = lp.table(lib, name, o, ck, "cell_rise")
+                _, _, vf = lp.table(lib, name, o, ck, "cell_fall")
+                sign = "+" if d["func"][o] == "IQ" else "-"
+                L.append("        (posedge %s => (%s %s: %s)) = (%.3f, %.3f);  // slew %.4f ns, load %.4f pF"
+                         % (ck, o, sign, dn, vr[MID][MID], vf[MID][MID], i1[MID], i2[MID]))
+            su = [ff_values(ff_timing(dn, "setup_rising"), k) for k in ("rise_constraint", "fall_constraint")]
+            ho = [ff_values(ff_timing(dn, "hold_rising"), k) for k in ("rise_constraint", "fall_constraint")]
+            m = len(su[0]) // 2
+            L.append("        $setuphold(posedge %s, %s, %.3f, %.3f, notifier);  // [%d][%d], max(D rise, D fall)"
+                     % (ck, dn, max(x[m][m] for x in su), max(x[m][m] for x in ho), m, m))
+            mpw = ff_timing(ck, "min_pulse_width")
+            hi, lo = ff_values(mpw, "rise_constraint")[0], ff_values(mpw, "fall_constraint")[0]
+            L.append("        $width(posedge %s, %.3f);  // min_pulse_width high [%d]" % (ck, hi[len(hi) // 2], len(hi) // 2))
+            L.append("        $width(negedge %s, %.3f);  // min_pulse_width low [%d]" % (ck, lo[len(lo) // 2], len(lo) // 2))
+            L.append("    endspecify")
         else:
             L.append("    // physical only (tap/fill/decap): no logic")
         L += ["endmodule", "`endcelldefine", ""]

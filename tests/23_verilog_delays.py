@@ -32,7 +32,8 @@ top = lib[0][3]
 checked, bad = 0, 0
 spec = {}
 for mod in re.finditer(r"module (\S+) \((.*?)endmodule", text, re.S):
-    for s in re.finditer(r"\((\w+) => (\w+)\) = \(([-\d.]+), ([-\d.]+)\)", mod.group(2)):
+    for s in re.finditer(r"\((?:(?:posedge|negedge) )?(\w+) => \(?(\w+)(?: [-+]?: \w+\))?\) = \(([-\d.]+), ([-\d.]+)\)",
+                         mod.group(2)):
         spec[(mod.group(1), s.group(1), s.group(2))] = (float(s.group(3)), float(s.group(4)))
 for c in top:
     if c[0] != "group" or c[1] != "cell":
@@ -41,7 +42,7 @@ for c in top:
         if p[0] != "group" or p[1] != "pin":
             continue
         for t in p[3]:
-            if t[0] == "group" and t[1] == "timing":
+            if t[0] == "group" and t[1] == "timing" and lp.find_group(t[3], "cell_rise") is not None:
                 rel = lp.attr(t, "related_pin")
                 key = (c[2][0], rel, p[2][0])
                 _, _, vr = lp.table(lib, c[2][0], p[2][0], rel, "cell_rise")

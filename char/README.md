@@ -85,3 +85,96 @@ Vdd, as much as the leakage itself. With it, inv_1's !A state read 3.4 pW instea
 An operating point resolves the supply current on these extractions to about 1e-14 W,
 because of the milliohm rail resistors. States below that are noise: at ss,
 the !A states of inv_1/2/4 are ~1e-16 W. inv_8's is 5e-14 W ± 1e-14 W.
+
+## Flip-flops (class=ff): char/charseq.py, char/seqlib.py
+
+`charseq.py` characterises one flip-flop at one corner; `seqlib.py` writes its Liberty
+cell (called from `liberty.py`). The netlist is chosen in one place, `FF_NETLIST` in
+`char/char.mk`: `standin` (until the layout exists) is xschem's simulation netlist of the
+schematic (junction areas and perimeters from the kit symbols, no wiring parasitics) in
+`$(B)/seqchar_standin/`, with a LEF stub of `FF_STANDIN_SITES` sites for the area; `rc` is
+the R+C extraction and LEF of the layout, as for the logic cells. The choice is also kept
+in `$(B)/char/ff_netlist.txt` (rewritten only when it changes), so switching re-runs the
+characterisation. A Liberty made on the stand-in says so in a comment of the cell.
+
+Every transient has one DUT on its own supplies, D and CLK as piecewise-linear
+sources, and a capacitor on Q. It starts with a preset edge (CLK rises in 20 ps with D
+at the old value, so Q holds the old value whatever the operating point chose). One
+ngspice process per worker (`--jobs`, default the CPUs), models read once, sources
+changed by `alter`. No transient depends on the ones before it, so the results do not
+depend on the number of workers (checked: 962 figures identical with 2 and 8 workers).
+`.option klu`: on the R+C extraction of the first layout (448 R, 746 C) KLU takes 5.9 s
+for a search that SPARSE 1.3 (the default here) takes 12.8 s, with the same result; on the schematic
+netlist it makes no difference. Maximum time step 5 ps (tables, energies; up to 20 ps
+at large loads, 1/100 of Q's transition), 10 ps in searches (0.7 ps on a CLK->Q delay
+against 0.5 ps steps).
+
+| figure | definition |
+|---|---|
+| CLK->Q `rising_edge`, 7 x 7 | index_1 CLK transition, index_2 Q load (as the logic cells, maxload 0.18 pF). 50 % CLK to 50 % Q, 20-80 % of Q; one transient per point with a Q rise (D = 1 settled) and a Q fall (D = 0) |
+| Q `internal_power` (related CLK) | energy (VPWR + VPB) of the CLK-rise window in which Q switches, minus the CLK pin's rise energy at that CLK transition (below), minus C_load Vdd^2/2. The CLK edge is thus counted once: a tool adds CLK's rise_power on every CLK rise and Q's power when Q switches |
+| CLK `internal_power`, 7 points | energy of CLK edges with Q not switching: mean of D = Q = 0 and D = Q = 1 (the first measured edge comes a settle time, 2 CLK->Q delays + 0.3 ns, after the preset: the preset's own CLK fall would otherwise add 3 fJ) |
+| D `internal_power`, 7 points | energy of D edges without a CLK edge, `when "!CLK"` (master transparent: the latch nodes follow) and `when "CLK"` |
+| pin capacitance | delay-equivalent, measured directly: a kit `sky130_fd_sc_hd__inv_1` (input ramp index_1[3]) drives the pin; four more inv_1 on the same input drive plain capacitors, each bisected (11 steps, 8 aF) until its 50 %-to-50 % driver delay equals the pin's; rise and fall apart. D with CLK low: the master is transparent and D drives the latch input through the transmission gate, the larger load and the state in which D's timing matters. CLK with D = Q = 0 |
+| leakage | 8 states of D, CLK, Q. A transient sets the state and holds it for 1 s (gmin 1e-21 S, time step up to 5 ms); leakage = Vdd x mean(I(VPWR) + I(VPB)) over the last 0.5 s; Q must still hold. `cell_leakage_power` is the mean |
+
+Why not the charge to the 50 % crossing, as for the logic cells: on D it is not
+delay-equivalent. D drives the master latch node through a transmission gate, and an
+ideal ramp source pushes charge into that node that a real driver's slower edge does
+not see before 50 %. At tt the charge method gives D 5.85 / 3.73 fF (rise / fall), an
+inv_1 sees 5.12 / 2.74 fF; CLK rise 1.05 fF against 1.21 fF. `charseq.json` keeps both
+(`pin_cap_charge_pf`); the Liberty has the driver-equivalent values.
+
+Why not an operating point for leakage, as for the logic cells: at ss_n40C_1v60 the op
+with gmin 1e-21 S does not converge (gmin and source stepping fail; ngspice's
+transient-op fallback loses the state and reads 10 pW instead of 6.7 pW). Floating
+nodes inside the C-element stacks settle by leakage currents, within about 0.1 s at
+ss; holding the state 1 s gives the DC current to 0.1 % (tt, D & !CLK & !Q of the
+64-device schematic: 33.40 pW after 20 ms and after 200 ms, 33.40 pW from the operating
+point). Most of it is the N-well junction
+current (I(VPB)): 18.1 pA of the 18.6 pA at tt.
+
+### Setup, hold, minimum pulse width: the criterion
+
+A trial passes when Q crosses Vdd/2 towards the new value no later than **1.10 x** the
+settled CLK->Q delay (`violation_delay_degrade_pct : 10`), and never crosses back
+until the end of the trial (Q ends on the new value). The settled delay comes from
+the same trial with the D edge (or the pulse) far away. Q load: index_2[3]. Offsets
+and widths are 50 % to 50 %.
+
+- **setup** (rise_constraint: D rises to 1; fall_constraint: D falls to 0): the smallest
+  offset t(CLK) - t(D) that passes; D makes one edge to the new value before the CLK edge.
+- **hold** (rise_constraint: D rises back, so the captured value is 0): D is at the new
+  value long before the CLK edge and reverts to the old value at offset t(D) - t(CLK);
+  the smallest offset that passes.
+- **min_pulse_width** high (rise_constraint): D settled at the new value, CLK rises and
+  falls after the width; low (fall_constraint): CLK high, D changed while CLK is high,
+  CLK falls and rises after the width; the capturing rise must pass. Both data values;
+  the larger width counts. The pulse must reach the rail: the width is at least the
+  0-100 % CLK ramp (index_1 / 0.6), which is the value when even that passes (as the
+  kit's figure at slow transitions).
+
+Tables: 3 x 3, index_1 D transition, index_2 CLK transition (index_1[0], [3], [6] of the
+logic tables: 0.01, 0.122, 1.5 ns); pulse width over the same 3 CLK transitions.
+
+Search: bisection, limited by count. The bracket's settled end is the reference; its
+other end (D's 50 % one CLK->Q delay after the end of the CLK ramp; for hold, D reverts
+that long before it) must fail, or it moves out by the bracket's span (at most 3 times).
+In these trials CLK falls in 20 ps (the falling edge is not the one characterised). Then it halves until the bracket is 1 ps or 16 steps; the result is the
+smallest offset that passed (on the safe side by under 1 ps). `charseq.json` keeps
+every search (reference, steps, trials).
+
+The Verilog model (verilog.py) takes `$setuphold` from the middle point [1][1] (the
+larger of the D rise and fall constraint) and `$width` from the middle CLK transition.
+
+Check (tests/39_sim_seq.py, a bench of its own that imports nothing of charseq.py: its
+own PWL stimulus, waveforms written by ngspice and measured in Python, several DUT copies
+per transient): CLK->Q at table point [2][4]; setup and hold (D rise and fall) at
+[1][1] and both pulse widths at [1] by a grid search of its own (3 rounds of 4 copies
+around the Liberty value, then interpolation of the delay to 1.10 x); CLK internal power
+at index_1[2] (two copies, D = Q = 0 and 1, trapezoid integrals); the leakage of
+D & !CLK & !Q (held 2 s); D and CLK capacitance (the same inv_1 driver and ramp, a
+ladder of 24 capacitors, interpolated). Gates: 5 % or 2 ps for times, 3 % power, 3 %
+leakage, 5 % capacitance, each with its cases just past the limit at the top of the
+test. tests/29_seq_gate_edge.py puts charseq's criterion and bisection at their
+limits.
