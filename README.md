@@ -27,7 +27,7 @@ iverilog, yosys, openroad/sta, ORFS in `FLOW_HOME`, and the sky130A kit in `PDK_
 | scripts/ | build and sign-off helpers (Magic, netgen, KLayout); critical_distance.tcl (Magic: NMOS distance between critical components) |
 | tests/ | numbered tests (0x kit and PCells, 1x cell DRC/LVS/distance, 2x views, 3x simulation (35-38 the flip-flop: logic, SEU, critical pairs, energy), 4x block, 5x uniqueness); tests/cases/ our inputs (seu.txt: the strike spec), tests/unmet.tsv figures not yet met |
 
-Cells (`sky130_ufsar_rh__` + name): `bcdmr_1` (flip-flop; no Liberty view yet), `inv_1`, `inv_2`, `inv_4`, `inv_8`, `buf_1`, `buf_2`,
+Cells (`sky130_ufsar_rh__` + name): `bcdmr_1` (BCDMR flip-flop), `inv_1`, `inv_2`, `inv_4`, `inv_8`, `buf_1`, `buf_2`,
 `buf_4`, `buf_8`, `tiehi_1`, `tielo_1`, `tap_1`, `fill_1`, `fill_2`, `fill_4`, `fill_8`,
 `decap_4`. How the drives use the template's two NMOS bands: docs/template.md.
 Corners: `tt_025C_1v80`, `ss_n40C_1v60`.

@@ -82,5 +82,5 @@ to an inverter of s0b.
 
 Not yet met (tests/unmet.tsv): area, CLK->Q and energy against dfxtp_1. The clock
 inverters are minimum-size and drive 16 clocked gates over the 20 µm cell, so CLK->Q
-is 1.1 ns after extraction, against 0.5 ns on the schematic. The Liberty view and the
-routed block also come later.
+is 1.1 ns after extraction, against 0.5 ns on the schematic. The routed block comes
+later (its Liberty view is characterised on the extraction: char/README.md).
