@@ -111,12 +111,9 @@ def main():
               % (VEC, n, changes))
         return 1
     bad = self_check(want_ideal)
-    if bad:
-        print("\n".join("self-check: " + b for b in bad))
-        print("FAIL: %d self-check cases wrong" % len(bad))
+    if not fb.self_check_ok(bad, "levels at %g/%g Vdd +-0.001 judged right; the sequence inverted "
+                            "and one cycle late refused" % (LO, HI)):
         return 1
-    print("self-check: levels at %g/%g Vdd +-0.001 judged right; the sequence inverted and one cycle "
-          "late refused" % (LO, HI))
     print("%d vectors; D changes at %s" % (n, ", ".join("%g ns before the edge: %d" % (d * 1e9, c)
                                                       for d, c in sorted(changes.items()))))
     edges = [(WARM + k) * P for k in range(n)]

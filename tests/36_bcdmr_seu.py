@@ -21,7 +21,7 @@ time from strike + T_SET to the end of its window; a shorter excursion is a tran
              tied on), so that one latch (SL0) alone decides ks1. Removing a keeper
              inverter, as first planned, is NOT caught (see DAMAGE).
 The table (dfxtp_1 Qcrit per node and corner; BCDMR 'no flip up to 1 pC' per node) is
-written to <run>/seu_report.md and compared with the committed cells/bcdmr_1/seu_report.md:
+written to <run>/seu_report.md and compared with the committed tests/cases/bcdmr_seu_report.md:
 the BCDMR verdicts must be equal, each dfxtp_1 Qcrit within the spec's tolerance (10 %).
 Gates, each with its cases just past the limit on both sides (self_check, before any
 simulation): the flip criterion (T_SET, Vdd/2), the Qcrit gate (a flip at or below 1 pC),
@@ -36,7 +36,7 @@ import kit  # noqa: E402,F401  (nokit check)
 import ffbench as fb  # noqa: E402
 
 SPEC = "tests/cases/seu.txt"
-REPORT = "cells/bcdmr_1/seu_report.md"
+REPORT = "tests/cases/bcdmr_seu_report.md"
 PER_RUN = 12                      # BCDMR combinations per ngspice process (one transient each)
 STRIKE_TOL = 0.01                 # delivered strike charge vs Q
 # Damage (b). First planned: one keeper inverter removed (ffbench.drop_inverter). Swept
@@ -236,12 +236,10 @@ def main():
     tm = fb.Timer()
     spec = fb.read_spec(SPEC)
     bad = self_check(spec)
-    if bad:
-        print("\n".join("self-check: " + b for b in bad))
-        print("FAIL: %d self-check cases wrong" % len(bad))
+    if not fb.self_check_ok(bad, "flip criterion (T_SET +-2 ps, Vdd/2 +-1 %, window end +-2 ps), Qcrit "
+                            "gate (0.99/1.01 pC), bisection, report tolerance and strike charge "
+                            "(1.01/0.99 x tol) all judged right"):
         return 1
-    print("self-check: flip criterion (T_SET +-2 ps, Vdd/2 +-1 %, window end +-2 ps), Qcrit gate "
-          "(0.99/1.01 pC), bisection, report tolerance and strike charge (1.01/0.99 x tol) all judged right")
     if not strike_charge_check(run, spec):
         print("FAIL: the strike source does not deliver its charge within %g %%" % (100 * STRIKE_TOL))
         return 1

@@ -110,12 +110,9 @@ def main():
     tm = fb.Timer()
     spec = fb.read_spec(SPEC)
     bad = self_check(spec)
-    if bad:
-        print("\n".join("self-check: " + b for b in bad))
-        print("FAIL: %d self-check cases wrong" % len(bad))
+    if not fb.self_check_ok(bad, "flip criterion (T_SET +-2 ps, Vdd/2 +-1 %, window end +-2 ps) and "
+                            "pair comparison (one more, one less, data value changed) judged right"):
         return 1
-    print("self-check: flip criterion (T_SET +-2 ps, Vdd/2 +-1 %, window end +-2 ps) and pair "
-          "comparison (one more, one less, data value changed) judged right")
     print("netlists: %s" % fb.mode())
     net = fb.need_netlist("c")
     if net is None:

@@ -198,11 +198,9 @@ def main():
     run = os.path.abspath(sys.argv[1])
     tm = fb.Timer()
     bad = self_check()
-    if bad:
-        print("\n".join("self-check: " + b for b in bad))
-        print("FAIL: %d self-check cases wrong" % len(bad))
+    if not fb.self_check_ok(bad, "each goal met at 0.999 x and missed at 1.001 x; goal x %s row judged "
+                            "right" % UNMET):
         return 1
-    print("self-check: each goal met at 0.999 x and missed at 1.001 x; goal x %s row judged right" % UNMET)
     print("netlists: %s" % fb.mode())
     net = fb.need_netlist("rc")
     if net is None:

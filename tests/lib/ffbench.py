@@ -37,6 +37,16 @@ CORNERS = ["tt_025C_1v80", "ss_n40C_1v60"]
 STANDIN = os.environ.get("BCDMR_STANDIN") == "1"
 NPROC = os.cpu_count() or 1
 
+def self_check_ok(bad, passed):
+    """print the wrong self-check cases and a FAIL line (-> False), or `passed` (-> True)"""
+    if bad:
+        print("\n".join("self-check: " + b for b in bad))
+        print("FAIL: %d self-check cases wrong" % len(bad))
+        return False
+    print("self-check: " + passed)
+    return True
+
+
 # storage nodes (schematic names) and the fault-free value of each for data D = d
 # (with D held, every storage node is static: m0a = m1b = km1 = s0a = s1b = ks1 = D)
 NODES = ["m0a", "m0b", "m1a", "m1b", "km0", "km1", "s0a", "s0b", "s1a", "s1b", "ks0", "ks1"]

@@ -19,7 +19,7 @@ iverilog, yosys, openroad/sta, ORFS in `FLOW_HOME`, and the sky130A kit in `PDK_
 |---|---|
 | tech/ | the template and rules as one Tcl dict (template.tcl), the SITE (site.tlef) |
 | pcells/ | Magic Tcl PCells: the flip-flop blocks (ff.tcl: latch, C-element pair, keeper, stages), nfet/pfet/pfet_hvt (mos.tcl), ptap/ntap (tap.tcl), ptap/ntap guard rings (ring.tcl), mcon/polycon/via stacks li1..met3 (via.tcl), the three-band drive stage and the inverters/buffers drawn from it (stage.tcl), tie and decap cells (tie.tcl), the row frame (frame.tcl) |
-| cells/<cell>/ | the cell's layout Tcl and its xschem schematic, side by side; bcdmr_1 also its components, critical pairs (tests/37), distance report (tests/15) and SEU report (tests/36) |
+| cells/<cell>/ | the cell's layout Tcl and its xschem schematic, side by side; bcdmr_1 also its components, critical pairs (tests/37), distance report (tests/15); its SEU report (tests/36, against the kit) is tests/cases/bcdmr_seu_report.md |
 | char/ | ngspice characterisation, Liberty and Verilog writers (methods: char/README.md) |
 | lef/ lib/ verilog/ | committed views, written by `make`, never by hand |
 | platform/ | ORFS platform for the SITE |

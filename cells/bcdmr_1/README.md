@@ -58,9 +58,9 @@ then requires Q to hold its value.
 
 ## What the simulations found (tests/36, tests/37; reports beside this file)
 
-Single-node strikes on the extraction (seu_report.md): no storage node flips Q. That
+Single-node strikes on the extraction (tests/cases/bcdmr_seu_report.md): no storage node flips Q. That
 covers every node, 1 fC to 1 pC, both polarities, both data values, 10 strike times per
-period, at tt and ss. The kit's dfxtp_1 flips at 4.4–21 fC on the same bench.
+period, at tt and ss. The kit's reference flip-flop flips at 4.4–21 fC on the same bench.
 
 Two-node strikes (critical_pairs.txt, 100 fC on each node, tt) confirm the papers'
 critical pairs: ML0+ML1, SL0+SL1, and each latch with the keeper of its side. Three more
@@ -80,7 +80,7 @@ matters while its C-elements hold, which is at most half a period, and the float
 keeps its charge that long. tests/36 therefore damages a C-element instead: CS1 reduced
 to an inverter of s0b.
 
-Not yet met (tests/unmet.tsv): area, CLK->Q and energy against dfxtp_1. The clock
+Not yet met (tests/unmet.tsv): area, CLK->Q and energy against the kit (tests/38). The clock
 inverters are minimum-size and drive 16 clocked gates over the 20 µm cell, so CLK->Q
 is 1.1 ns after extraction, against 0.5 ns on the schematic. The routed block comes
 later (its Liberty view is characterised on the extraction: char/README.md).
